@@ -1,0 +1,14 @@
+reechogain top-code gain at 5 MHz
+.param code=8 vid=0 vpeak=0
+.include $ROOT/spice/vga_cell.spice
+.include $ROOT/spice/vga_core.spice
+.include $ROOT/spice/vga_analog.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/static_fixture.inc
+.control
+set num_threads=1
+ac lin 1 5meg 5meg
+let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+echo "gain_db = $&gain_db"
+.endc
+.end

@@ -1,0 +1,16 @@
+reechogain operating point
+.param code=8 vid=0 vpeak=0
+.include $ROOT/spice/vga_cell.spice
+.include $ROOT/spice/vga_core.spice
+.include $ROOT/spice/vga_analog.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/static_fixture.inc
+.control
+set num_threads=1
+op
+let idd = -i(Vdda)
+echo "idd_ua = $&idd"
+print v(vcmi) v(xdut.vcas) v(xdut.vocm) v(xdut.vdrv) v(xdut.vbc) v(iref) v(xdut.vbp) v(xdut.xload.vctl) v(xdut.sp) v(xdut.sn) v(outp) v(outn) v(xdut.cmsense)
+print v(xdut.xcore.xc0.xha.tail) v(xdut.xcore.xc0.xha.tc) v(xdut.xcore.xc0.xha.s1) v(xdut.xcore.xc0.daa) v(xdut.xbias.ta) v(xdut.xbias.nta) v(xdut.xbias.sa) v(xdut.xbias.db)
+.endc
+.end
