@@ -1,0 +1,1 @@
+module vga_sequencer (input clk
