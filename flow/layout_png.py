@@ -1,0 +1,14 @@
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.set_config("text-visible", "false")
+view.set_config("cell-box-visible", "false")
+view.set_config("background-color", "#ffffff")
+view.max_hier()
+view.zoom_fit()
+image = view.get_pixels_with_options(640, 640, 1, 1, 0.0, pya.DBox()).to_qimage()
+image.setText("Software", "flow/layout_png.py from 6_final.gds of the stock flow (make seq-flow-png)")
+image.save(png, "PNG")
