@@ -61,10 +61,14 @@ def render(name: str, root: Path, header: Path, netlist: Path, held: set[str], p
 def simulate(name: str, deck: str, folder: Path) -> Path:
     (folder / f"{name}.sp").write_text(deck)
     log = folder / BLOCK_FILES.get(name, f"{name}.log")
-    with log.open("w") as output:
+    errors = log.with_suffix(".err")
+
+    # ngspice's notes on stderr would split the figure lines if both went to one file
+    with log.open("w") as output, errors.open("w") as error_output:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
+                                stderr=error_output).returncode
+    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
     if status != 0 or failures:
         detail = "; ".join(failures[:3]) or f"exit status {status}"
         raise RuntimeError(f"ngspice run {name} failed ({detail}), see {log}")
