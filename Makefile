@@ -25,6 +25,7 @@ include mk/sequencer.mk
 include mk/op.mk
 include mk/crossings.mk
 include mk/core.mk
+include mk/beamform.mk
 
 # MAIN JOB
 # the channel transient at typical, with a plot of the output through the ramp

@@ -15,6 +15,7 @@ from reechogain.model import (ACTIVE_CODES, BLOCK_FILES, BUFFER_NAMES, CELL_NAME
                               read_figures, wire_capacitance, worst_gain_error)
 
 DECKS = Path("benches/model")
+REFERENCE_CURRENT = 10e-6
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -151,7 +152,8 @@ def main() -> int:
                                                    "dc_sp_crossed", "dc_sn_crossed"])
     # core DC current, half the quads straight and half crossed
     sink = {side: -CELLS * (cell[f"dc_{side}_straight"] + cell[f"dc_{side}_crossed"]) for side in ("sp", "sn")}
-    load = read_figures(run("load", sink_sp=sink["sp"], sink_sn=sink["sn"]), LOAD_NAMES + ["dc_sp", "dc_sn"])
+    load = read_figures(run("load", sink_sp=sink["sp"], sink_sn=sink["sn"], reference_current=REFERENCE_CURRENT),
+                        LOAD_NAMES + ["dc_sp", "dc_sn"])
     buffer = read_figures(run("buffer", input_sp=load["dc_sp"], input_sn=load["dc_sn"]), BUFFER_NAMES)
     wire = read_figures(write_wire(netlist_text, root, folder), WIRE_NAMES)
     model = build_model(cell, load, buffer, wire)

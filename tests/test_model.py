@@ -273,3 +273,20 @@ def test_channel_deck_drops_a_drawn_core():
     assert not any(line.lower().startswith(".subckt vga_core") for line in lines)
     assert any(line.lower().startswith(".subckt vga_analog") for line in lines)
     assert not any("XWSP" in line for line in lines)
+
+
+# CELLS TURNED OFF
+
+def test_cells_off_known_answer():
+    model = synthetic()
+    quad = 1j * OMEGA * 0.1e-12 * np.eye(2)
+    model = dataclasses.replace(model, y_straight=quad, y_crossed=quad)
+
+    # 2N quads of 0.1 pF on each node instead of 16
+    for code in (1, 4, 8):
+        admittance = 1 / RESISTANCE + 1j * OMEGA * (CAPACITANCE + 2 * code * 0.1e-12)
+        expected = BUFFER * 2 * 2 * code * GM / admittance
+        gain = model.cells_off_gain(code, model.y_load, model.y_buffer, model.a_buffer)
+        assert abs(gain - expected) < 1e-9 * abs(expected)
+    assert model.cells_off_gain(8, model.y_load, model.y_buffer, model.a_buffer) == pytest.approx(model.gain(8))
+    assert model.phase_deg(1) == pytest.approx(model.phase_deg(8), abs=1e-9)

@@ -1,12 +1,13 @@
 reechogain model block run: load with its CMFB
 * The sinks carry the core's DC current, so the CMFB settles where it does in the channel. The
 * impedance matrix of the summing nodes comes from a 1 A AC current into each node in turn.
-* sink_sp and sink_sn come from the half-pair run.
+* sink_sp and sink_sn come from the half-pair run. reference_current is the channel's 10 uA, and
+* the cells-off comparison of the beamforming run scales it with the cells that are on.
 
 * BIAS
 XBIAS iref vbn vbc vbp vcmi vocm vdrv vdda 0 vga_bias
 Vdda vdda 0 {vdd}
-Iref vdda iref 10u
+Iref vdda iref {reference_current}
 Rref vdda iref 10meg
 Cvcmi vcmi 0 2p
 

@@ -217,6 +217,15 @@ class Model:
     def phase_deg(self, code: int) -> float:
         return math.degrees(np.angle(self.gain(code)))
 
+    # CELLS TURNED OFF
+    # The comparison VGA removes the off cells, their quads and their current, so the summing
+    # nodes carry only 2N quads. Its load and buffer are taken at the operating point of code N.
+    def cells_off_gain(self, code: int, y_load: np.ndarray, y_buffer: np.ndarray, a_buffer: complex) -> complex:
+        current = 2 * code * self.gm_straight
+        admittance = y_load + 2 * code * self.y_straight + y_buffer + self.y_wire
+        node = np.linalg.solve(admittance, current)
+        return complex(a_buffer * (node[0] - node[1]))
+
     # NOISE
     # Every half-pair adds its noise at every code, straight or crossed. The load's open-circuit
     # noise is turned into a current through its own impedance, and the buffer's adds at the outputs.
