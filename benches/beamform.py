@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-# The source tree and the model bench's deck helpers are put on the path, as for the post scripts.
+# The source tree and the model bench's deck functions are put on the path, as for the post scripts.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))

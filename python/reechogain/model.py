@@ -195,8 +195,9 @@ class Model:
     frequency: float = FREQUENCY
 
     # GAIN
-    # With N cells on, 8 + N halves steer straight and 8 - N crossed. Every summing node carries
-    # all 16 quads, the load, the buffer gates and the wire at every code.
+    # G(N) = N * Gm_side * R_eff * A_buf, kept complex and solved over both summing nodes. With N
+    # cells on, 8 + N halves steer straight and 8 - N crossed, and every summing node carries all
+    # 16 quads, the load, the buffer gates and the wire at every code.
     def current(self, code: int) -> np.ndarray:
         return (CELLS + code) * self.gm_straight + (CELLS - code) * self.gm_crossed
 
