@@ -32,11 +32,14 @@ set track(gate_s) 71.55
 set track(gate_x) 72.55
 
 # summing pair on Metal4, shielded by vss lines and a Metal5 cover
+# The middle shield turns the sp to sn coupling, which counts twice in the differential load, into
+# capacitance to vss.
 set bus(shield_low) 74.5
 set bus(sn) 76.5
-set bus(sp) 78.5
-set bus(shield_high) 80.5
-set bus_top 81.0
+set bus(shield_mid) 78.5
+set bus(sp) 80.5
+set bus(shield_high) 82.5
+set bus_top 83.0
 
 # lanes on Metal3, as x offsets from the column centre
 set lane_tc -3.0
@@ -318,14 +321,14 @@ for {set b 1} {$b < $columns} {incr b} {
     set x_lane [expr {$xb + $inward * 1.2}]
     vwire metal3 $x_lane [expr {$track(vss) - 0.25}] $bus_top
     via via2 $x_lane $track(vss)
-    via via3 $x_lane $bus(shield_low)
-    via via3 $x_lane $bus(shield_high)
-    via via4 $x_lane $bus(shield_low)
-    via via4 $x_lane $bus(shield_high)
+    foreach shield {shield_low shield_mid shield_high} {
+        via via3 $x_lane $bus($shield)
+        via via4 $x_lane $bus($shield)
+    }
 }
 
 # SUMMING PAIR
-foreach name {shield_low sn sp shield_high} {
+foreach name {shield_low sn shield_mid sp shield_high} {
     hwire metal4 [expr {$x_first + 0.15}] [expr {$x_last - 0.15}] $bus($name) 1.0
 }
 rect metal5 [expr {$x_first + 0.15}] [expr {$bus(shield_low) - 0.5}] [expr {$x_last - 0.15}] [expr {$bus(shield_high) + 0.5}]
