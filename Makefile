@@ -26,6 +26,7 @@ include mk/op.mk
 include mk/crossings.mk
 include mk/core.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 # MAIN JOB
 # the channel transient at typical, with a plot of the output through the ramp
