@@ -27,6 +27,7 @@ include mk/crossings.mk
 include mk/core.mk
 include mk/flow.mk
 include mk/beamform.mk
+include mk/datasheet.mk
 
 # MAIN JOB
 # the channel transient at typical, with a plot of the output through the ramp
