@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 all: build
 
 # everything that the benches read, built from source
-build: seq core
+build: seq core core-extracted
 
 setup: $(VENV)/installed
 

@@ -5,8 +5,17 @@ CORE_BUILD := build/layout
 CORE_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_SPICE := spice/vga_core.spice spice/vga_cell.spice spice/vga_halfpair.spice spice/vga_quad.spice
 
-.PHONY: core
+.PHONY: core core-extracted
 core: $(CORE_BUILD)/vga_core.gds $(CORE_BUILD)/vga_core.spice
+
+# EXTRACTED CORE FOR THE CHANNEL
+# signoff's own extraction, matched against the schematic, with its fingers merged back into the drawn
+# multi-finger devices. The core configuration simulates Magic's netlist as it is.
+core-extracted: $(CORE_BUILD)/vga_core_merged.spice
+
+$(CORE_BUILD)/vga_core_merged.spice: $(CORE_BUILD)/vga_core.gds $(CORE_BUILD)/vga_core.spice layout/merge_fingers.py
+	signoff extract signoff/core.toml vga_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vga_core.spice $@
 
 $(CORE_BUILD)/vga_core.gds layout/vga_core_centroids.csv &: layout/vga_core.tcl layout/rppd_extblock.py
 	mkdir -p $(CORE_BUILD)
