@@ -4,8 +4,7 @@ Design review
 The plan of the channel was reviewed before any design work, and again after the first
 transistor-level cut was simulated. R22 and R23 came from the operating-point table of the
 first cut. Each failing case that held for the plan is kept
-below with the run that would show it again. "Waits" names a part that is not built
-yet; its row stands in ``signoff/pending`` until it is.
+below with the run that would show it again.
 
 Plan review
 -----------
@@ -44,22 +43,24 @@ Plan review
      - The gain law without the follower's A_buf puts code 1 near -0.6 dB.
      - blocks channel_gain
      - R_eff sized with A_buf in G(N)
-     - ``channel`` at tt (row channel_gain); model_agreement waits for the
-       model
+     - ``channel`` at tt (row channel_gain); ``model`` at every corner (row
+       model_agreement), with A_buf from the buffer's block run
    * - R5
      - A and B mirrored about the array centre turn a 0.1 % a pitch gradient
        into 0.30 dB at code 1. Extraction carries no gradient.
      - silicon gain-step error
      - A and B interdigitated about one centroid, cells centre-out
      - drawn core with A1 B1 B2 A2 columns in every cell (layout/vga_core_centroids.csv);
-       the model's gradient test waits for the model
+       tests/test_gradient.py applies 0.1 % of Gm a cell pitch to those centroids
+       (code 1 +0.004 dB drawn, -0.28 dB with A and B on opposite halves)
    * - R6
      - A start or reset switching eight quads at once dips the shared gate rail
        until both switches of a side are off.
      - degrades the start of every line
      - one cell a clock, drivers on a decoupled vdrv, make-before-break edges
-     - ``channel`` with its reset and restart dwell; seq_rtl waits for the
-       sequencer's bench
+     - ``channel`` with its reset and restart dwell; ``seq_rtl`` counts a
+       failure for any clock that changes more than one therm bit (row
+       sequencer_bench)
    * - R7
      - The noise budget left out PMOS flicker and 70 C.
      - degrades margin
@@ -75,7 +76,8 @@ Plan review
        netlist once the core is extracted.
      - fault cannot be caught
      - the model fault is a wiring slip in vga_analog, which stays a schematic
-     - waits for the model (its fault fails model_agreement)
+     - tests/faults/therm_two_drivers.patch in vga_analog, a [[fault]] that
+       fails model_agreement at every corner
 
 After the first cut
 -------------------
@@ -158,8 +160,8 @@ After the first cut
        ramps after a reset and after a ramp step at different times.
      - degrades beamforming
      - the walk always takes eight clocks
-     - RTL; seq_rtl with equal step times from codes 0 and 8 waits for the
-       sequencer's bench
+     - ``seq_rtl`` compares the step times of ramps started from codes 0 and 8
+       (row sequencer_bench)
    * - R21
      - vcmi was offered as a VCM pin but is an unbuffered replica node.
      - misleads users

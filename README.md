@@ -67,19 +67,39 @@ The crossings (ff and ss at 1.14 V and 70 C, ss at 1.26 V and 0 C, each with the
 
 ## Drawn core
 
-vga_core is drawn by `layout/vga_core.tcl`, one Magic script on the kit's device generators (`make core`). Each cell is laid out as four columns A1 B1 B2 A2, so the A and B centroids of every cell coincide (`layout/vga_core_centroids.csv`, written by the script), and the cells sit centre-out in thermometer order with a dummy column at each end. Every quad's straight and crossed drains rise on Metal3 through both summing lines and land with one via on their own line. sn and sp run on Metal4 between vss lines under a vss Metal5 cover. The core is 918 um by 81 um.
+vga_core is drawn by `layout/vga_core.tcl`, one Magic script on the kit's device generators (`make core`). Each cell is laid out as four columns A1 B1 B2 A2, so the A and B centroids of every cell coincide (`layout/vga_core_centroids.csv`, written by the script), and the cells sit centre-out in thermometer order with a dummy column at each end. Every quad's straight and crossed drains rise on Metal3 through both summing lines and land with one via on their own line. sn and sp run on Metal4 between three vss lines, one of them between the pair, under a vss Metal5 cover. The core is 918 um by 83 um.
 
 ![vga_core](doc/core_layout.png)
 
-`signoff run layout/core.toml` gives zero DRC errors, an LVS match and a capacitance extraction (run on commit 112e793), and the codes bench on the extracted core meets core_gain_step_error at tt, slow_cold and fast_hot when run one corner at a time with `signoff sim layout/core.toml codes --corner C`. The configuration stays outside `signoff/`, so CI does not run it yet: on the extracted core the bench's operating points need pivtol=1e-17, fall back to transient ones at slow_cold, and took over 30 minutes there. `signoff/pending` lists this. The extracted summing lines carry about 518 fF each and 63 fF between them, against the 150 fF estimate in the schematic, so the extracted gain is about 0.15 dB lower and the phase about 3.8 degrees later than the schematic's at tt (17.94 dB and -20.7 degrees at code 8). The channel configuration still simulates the schematic core until a vss line between sn and sp brings that load down.
+`signoff/core.toml` holds the drawn core alone: DRC, LVS, capacitance extraction and core_gain_step_error on Magic's netlist at every corner. A planted layout slip (`tests/faults/layout_crossed_drain.patch`, the second side of every half landing its crossed drain on sp) must fail LVS there.
+
+The channel configuration lists vga_core with its layout, so every row that names the core runs on its extraction. Magic writes each finger as a device of its own (1,496 of them), which made the channel transient take over nine minutes of CPU at tt and left several operating points at slow_cold to ngspice's slow transient fallback. `make core-extracted` takes signoff's own extraction and merges the fingers back into the 130 multi-finger devices that the generator drew, keeping every extracted capacitor, and the channel configuration simulates that netlist. The kit's PSP does not treat the two forms alike, so the merged core carries about 0.47 pF less at each summing node: at tt it gives 18.05 dB and -17.8 degrees at code 8, against 17.95 dB and -20.5 degrees on Magic's per-finger netlist (`signoff sim`, codes bench, commit 92a5b77). Both meet every step and phase row. The extracted summing lines carry 528 fF each, 301 fF of it to the vss shields and 20 fF between the two.
+
+## Model
+
+The behavioural model (`python/reechogain/model.py`) builds the gain law from block runs at the corner in hand. A half-pair with its quad, drains held at vocm, gives the straight and crossed transconductance and the drain admittance. The load with its CMFB gives the summing-node impedance, the buffer into 2 pF gives A_buf and its gate admittance, and every capacitor on sp and sn is read from the netlist that signoff writes, so the extracted core's wiring is in the model. The model bench (`benches/model_bench.py`) runs these decks and the channel's AC at every static code, and prints gain_error_db, the worst difference over codes 1 to 8, which model_agreement holds to 0.2 dB. Noise per code comes from .noise of the same blocks. Offset per code is the input_offset row's top-code sigma scaled by 8/N, not a block run. A planted wiring slip (`tests/faults/therm_two_drivers.patch`, driver 1 fed by therm0 in vga_analog) must fail model_agreement.
+
+`tests/test_gradient.py` applies a linear gradient of 0.1 % of Gm per cell pitch to the centroids that the layout script wrote. The code-1 step error is +0.004 dB for the drawn arrangement and -0.28 dB with the A halves on one side of the array and the B halves on the other.
+
+`make beamform` runs a 32-channel delay-and-sum on the model through a full ramp over an echo, against the same blocks with cells turned off instead of crossed, and records the result in `doc/beamforming.md`. Steered, the main lobe moves by at most 0.017 dB and 0.001 degrees at a code change. With cells off the phase moves 6.8 degrees from code 8 to code 1, and the main lobe is up to 2.1 dB and 6.1 degrees off at the first change.
+
+## Sequencer
+
+`rtl/vga_sequencer.sv` is synthesised by Yosys to sg13g2_stdcell (`make seq`). The seq_rtl bench (`benches/seq_rtl.py`) runs two Icarus testbenches on the RTL and on the synthesised netlist with the kit's cell models. The self-checking testbench compares every output bit on every clock with a model of the ramp. It covers every start code, step lengths of 0, 1, 2, 5 and 255, restarts and resets during a walk or a ramp, equal step times from codes 0 and 8, and 400 seeded random events. The reset test starts from unknown registers and inputs and counts every X or Z output bit after reset is asserted and released. A planted slip (`tests/faults/sequencer_two_cells.patch`, two cells a step) must fail sequencer_bench.
+
+The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL through the kit's stock OpenROAD flow for ihp-sg13g2 to a routed block at 20 MHz, stopping before the flow's LVS. The flow repairs against the slow and fast Liberty corners with a 5 % derate, and the script then times the routed block at both corners with its extracted parasitics and counts the router's and antenna violations. The worst setup slack is set by the 10 ns bound on the asynchronous reset, and every clocked path keeps more than 37 ns. `make seq-flow-png` draws `doc/sequencer_layout.png`.
+
+## Datasheet
+
+`doc/datasheet.md` is the channel's datasheet. Its curves come from sweep decks under `benches/curves/`, run by `make curves` through their own configuration (`doc/curves/curves.toml`, which includes the channel's, so the sweeps simulate the same cells and models as CI without being rows of it). `make electrical-table` writes `doc/electrical_table.md` from the last whole `signoff run` in `build/signoff/reechogain`.
 
 ## Notes
 
-The 5 MHz phase is about -17 degrees at every code (summing-node pole near 20 MHz with the wide switches and loads, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 24 mV at tt, 28 mV at slow_cold and 15 mV at fast_hot. The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) still stops with "timestep too small", as `doc/channel_gate_level.md` records.
+The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 24 mV at tt, 28 mV at slow_cold and 15 mV at fast_hot. The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) still stops with "timestep too small", as `doc/channel_gate_level.md` records.
 
 ## Running it
 
-The sign-off tool `signoff` must be on PATH, with ngspice (with its XSPICE code models and d_cosim for Icarus), Yosys with read_slang, Icarus Verilog and the ihp-sg13g2 PDK under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off.
+The sign-off tool `signoff` must be on PATH, with ngspice (with its XSPICE code models and d_cosim for Icarus), Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the ihp-sg13g2 PDK under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off.
 
 On a fresh machine, the main job (the channel transient at typical, with `doc/channel_ramp.png` of the output through the ramp):
 
@@ -89,7 +109,7 @@ and the tests:
 
     make setup test
 
-`bash .ci/run` is what CI runs: it installs what it uses, builds the sequencer from source, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`bash .ci/run` is what CI runs: it installs what it uses, builds the sequencer and the drawn core from source (`make build`), runs the tests (`make test`) and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -97,8 +117,9 @@ and the tests:
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
 | rtl/, synth/ | the sequencer and its synthesis to sg13g2_stdcell |
-| layout/ | the Magic script of the drawn core and its centroid file |
-| benches/ | ngspice decks and their post scripts |
-| python/reechogain/ | the sine fit and dwell measurement |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failure log, operating point, the channel ramp plot |
+| layout/ | the Magic script of the drawn core, its centroid file and the finger merge |
+| flow/ | the sequencer's OpenROAD flow script, constraints and measurement |
+| benches/ | ngspice decks and their post scripts, the model's block decks, the sequencer's testbenches, the datasheet's sweeps |
+| python/reechogain/ | the sine fit, dwell measurement, model, gradient check, beamforming and flow report parsers |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, design review, failure log, operating point, crossings, beamforming, plots |

@@ -92,7 +92,11 @@ After the start-up leg was widened, the power bench (whole channel with the sequ
 
 ## Extracted core found no operating point
 
-The codes bench on the extracted core failed dynamic gmin, true gmin and source stepping, and its transient operating point had not finished after 30 minutes. Each extracted rppd body is a net of its own, tied to ground only through 1e15 Ohm, which is below ngspice's default pivot floor of 1e-13 S, so the matrix was singular. The core configuration sets pivtol=1e-17, and the operating point then converges in about 41 s at tt with the same voltages as a run with those nets removed. At slow_cold gmin and source stepping still fail at some codes and ngspice falls back to a transient operating point, so that corner took over 30 minutes in a whole run, and the configuration is kept out of CI until this is mended.
+The codes bench on the first extraction of the core failed dynamic gmin, true gmin and source stepping, and its transient operating point had not finished after 30 minutes. In that extraction each rppd body was a net of its own, tied to ground only through 1e15 Ohm, below ngspice's default pivot floor of 1e-13 S, and pivtol=1e-17 was set to get past it. Once the resistor dummies were drawn as bare poly and the bodies extracted onto vss, that option was no longer needed, and it made slow_cold worse, so it is gone. With Magic's netlist as it is (one device a finger, 1,496 in all) the operating point at slow_cold still fails gmin and source stepping at code 0 and at some other codes, and ngspice falls back to a transient operating point of 60 to 120 s each. With `set ngdebug` the first node reported as NaN during gmin stepping is iref. Options that did not help at code 0: itl1, rshunt, gminsteps, srcsteps, gmin, abstol, vntol, reltol, gminfactor, nodesets on the bias nodes, and a kit diode clamping iref. The same extraction with its fingers merged back into the drawn multi-finger devices (next entry) converges at every code and corner by ordinary gmin stepping. The core configuration still simulates Magic's netlist as it is, so its codes bench takes several minutes at slow_cold.
+
+## Channel transient slow on the extracted core
+
+With Magic's netlist of the core in the channel configuration, the channel transient at tt was still running after 9 minutes of CPU (about 1.5 minutes on the schematic), and the codes bench took about 90 s a run, which the 30 mismatch samples at three corners multiply. The cost was the device count, one PSP instance a finger. `layout/merge_fingers.py` writes the fingers back as the multi-finger devices that the generator drew (130 devices), with summed widths, junction areas and perimeters, and the channel configuration simulates that netlist (`make core-extracted`). Every capacitor that Magic extracted is kept. Note that the kit's PSP does not treat the two forms alike. An 8-finger switch shows 37.4 fF at its drain with ng=8 and 51.4 fF as eight single fingers with the same summed geometry, and with ng=1 at the summed width it shows 51.4 fF but a different drain current. The merged core gives 18.05 dB and -17.8 degrees at code 8 at tt, against 17.95 dB and -20.5 degrees for Magic's per-finger netlist, and both meet every step and phase row.
 
 ## Core layout Metal1 spacing
 
@@ -100,4 +104,4 @@ Magic's DRC found 24 Metal1 spacing errors (M1.b) at one corner of the tap comb,
 
 ## Summing lines heavier than estimated
 
-The extracted sp and sn carry about 518 fF each and 63 fF between them, against the 150 fF estimate, because the two lines are adjacent and all 64 drain straps cross both. The extracted core's code-8 gain is 17.94 dB against 18.09 dB on the schematic, and its phase 3.8 degrees later. This is still open: a vss line between sn and sp, or narrower straps, would cut the coupling before the drawn core replaces the schematic in the channel configuration.
+The extracted sp and sn carried about 518 fF each and 63 fF between them, against the 150 fF estimate, because the two lines were adjacent and all 64 drain straps cross both. The coupling counts twice in the differential load. A vss line now runs between sn and sp on Metal4, and the extraction gives 301 fF from each line to vss, 51 fF to vdrv and 20 fF between them, 528 fF in all. The rest of the difference from the estimate is the drain straps, which cross both lines and the switch gate lines. The channel configuration now simulates the extracted core, so these loads are in every row that names it.
