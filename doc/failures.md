@@ -92,7 +92,7 @@ After the start-up leg was widened, the power bench (whole channel with the sequ
 
 ## Extracted core found no operating point
 
-The codes bench on the first extraction of the core failed dynamic gmin, true gmin and source stepping, and its transient operating point had not finished after 30 minutes. In that extraction each rppd body was a net of its own, tied to ground only through 1e15 Ohm, below ngspice's default pivot floor of 1e-13 S, and pivtol=1e-17 was set to get past it. Once the resistor dummies were drawn as bare poly and the bodies extracted onto vss, that option was no longer needed, and it made slow_cold worse, so it is gone. With Magic's netlist as it is (one device a finger, 1,496 in all) the operating point at slow_cold still fails gmin and source stepping at code 0 and at some other codes, and ngspice falls back to a transient operating point of 60 to 120 s each. With `set ngdebug` the first node reported as NaN during gmin stepping is iref. Options that did not help at code 0: itl1, rshunt, gminsteps, srcsteps, gmin, abstol, vntol, reltol, gminfactor, nodesets on the bias nodes, and a kit diode clamping iref. The same extraction with its fingers merged back into the drawn multi-finger devices (next entry) converges at every code and corner by ordinary gmin stepping. The core configuration still simulates Magic's netlist as it is, so its codes bench takes several minutes at slow_cold.
+The codes bench on the first extraction of the core failed dynamic gmin, true gmin and source stepping, and its transient operating point had not finished after 30 minutes. In that extraction each rppd body was a net of its own, tied to ground only through 1e15 Ohm, below ngspice's default pivot floor of 1e-13 S, and pivtol=1e-17 was set to get past it. Once the resistor dummies were drawn as bare poly and the bodies extracted onto vss, that option was no longer needed, and it made slow_cold worse, so it is gone. With Magic's netlist as it is (one device a finger, 1,496 in all) the operating point at slow_cold still fails gmin and source stepping at code 0 and at some other codes, and ngspice falls back to a transient operating point of 60 to 120 s each. With `set ngdebug` the first node reported as NaN during gmin stepping is iref. Options that did not help at code 0: itl1, rshunt, gminsteps, srcsteps, gmin, abstol, vntol, reltol, gminfactor, nodesets on the bias nodes, and a kit diode clamping iref. The same extraction with its fingers merged back into the drawn multi-finger devices (next entry) converges at every code and corner by ordinary gmin stepping. In the first CI run with the core configuration on Magic's netlist, the codes bench at slow_cold was still running after 18 minutes of CPU, so both configurations now simulate the merged netlist.
 
 ## Channel transient slow on the extracted core
 
