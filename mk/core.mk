@@ -14,7 +14,7 @@ core: $(CORE_BUILD)/vga_core.gds $(CORE_BUILD)/vga_core.spice
 core-extracted: $(CORE_BUILD)/vga_core_merged.spice
 
 $(CORE_BUILD)/vga_core_merged.spice: $(CORE_BUILD)/vga_core.gds $(CORE_BUILD)/vga_core.spice layout/merge_fingers.py
-	signoff extract signoff/core.toml vga_core
+	signoff extract layout/extract.toml vga_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vga_core.spice $@
 
 $(CORE_BUILD)/vga_core.gds layout/vga_core_centroids.csv &: layout/vga_core.tcl layout/rppd_extblock.py
