@@ -78,7 +78,8 @@ foreach case natural low high
   let vcm = (v(xdut.sp) + v(xdut.sn)) / 2
   let last = length(time) - 1
   let rtail = v(rsense)[last] / 25u
-  let itail = (v(xdut.xcore.xc0.xha.s1) + v(xdut.xcore.xc0.xha.s2) - 2 * v(xdut.xcore.xc0.xha.tail)) / rtail
+  * The drawn core is simulated from its extraction, which keeps the net names of half B.
+  let itail = (v(xdut.xcore.xc0_xhb_s1) + v(xdut.xcore.xc0_xhb_s2) - 2 * v(xdut.xcore.xc0_xhb_tail)) / rtail
   let bad = abs(vcm - v(xdut.vocm)) gt 10m
   let bad = bad | (v(vcmi) lt vcmi_low) | (v(vcmi) gt vcmi_high)
   let bad = bad | (v(xdut.vdrv) lt vdrv_low) | (v(xdut.vdrv) gt vdrv_high)
