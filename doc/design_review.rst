@@ -140,7 +140,7 @@ After the first cut
      - cosmetic
      - s and x from separate paths with strong pull-ups and weak pull-downs,
        so the rising gate leads (the two-inverter chain dipped 733 mV)
-     - ``channel`` prints drive_dip_mv (14 to 28 mV)
+     - ``channel`` prints drive_dip_mv (12 to 23 mV on the extracted core)
    * - R18
      - A startup bench that judges settling to the output's own final value
        passes a loop stuck at a rail or a bias that never starts.

@@ -164,3 +164,13 @@ def test_script_writes_the_table(project, tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "| startup | at most 5 us | 5.4 us |" in (tmp_path / "table.md").read_text()
+
+
+def test_drawn_cell_names_the_netlist(tmp_path):
+    (tmp_path / "drawn.toml").write_text(
+        '[library]\ncells = ["bias", "core"]\n\n[[cell]]\nname = "core"\nextracted = "build/core.spice"\n')
+    drawn = electrical_table.drawn_cells("drawn.toml", tmp_path)
+    assert drawn == ["core"]
+    assert electrical_table.netlist_text("schematic", drawn) == "extracted core, other blocks schematic"
+    assert electrical_table.netlist_text("schematic", []) == "schematic"
+    assert electrical_table.netlist_text("command bench, as printed", drawn) == "command bench, as printed"

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 VERDICTS = {"PASS", "OPEN", "FAIL", "PARTIAL"}
-NETLISTS = {"schematic": "schematic", "layout": "extracted"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "command bench, as printed"}
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -99,6 +99,24 @@ def read_report(path):
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
         raise TableError(f"{path} has no spec check, so the run left the rows out")
     return report
+
+
+def drawn_cells(config, root):
+    """Cells that the configuration simulates from a layout or the project's own extraction."""
+    drawn = []
+    for table in load_tables(config, root):
+        for entry in table.get("cell", []):
+            if entry.get("layout") or entry.get("extracted"):
+                drawn.append(entry["name"])
+    return drawn
+
+
+# signoff calls a row schematic when any block of its netlist is, so a row on a drawn core among
+# schematic blocks is named for both.
+def netlist_text(netlist, drawn):
+    if netlist == "schematic" and drawn:
+        return f"extracted {', '.join(drawn)}, other blocks schematic"
+    return netlist
 
 
 def read_values(path):
@@ -205,6 +223,7 @@ def document(config, run, generator, root):
     report = read_report(Path(run) / "report.json")
     values = read_values(Path(run) / "spec" / "values.csv")
     rows = read_rows(config, root)
+    drawn = drawn_cells(config, root)
     items = {item.get("name"): item for item in report["checks"]["spec"]["items"]}
     names = {row.name for row in rows}
     unknown = sorted(set(items) - names)
@@ -217,6 +236,7 @@ def document(config, run, generator, root):
     lines, pending = [], []
     for row in rows:
         cells, reason = row_line(row, items, values, report)
+        cells[4] = netlist_text(cells[4], drawn)
         lines.append("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
         if reason:
             pending.append(f"- {row.name}: {reason}")

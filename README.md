@@ -37,33 +37,36 @@ The stack from vss is a cascoded tail, the degeneration, the input device, the c
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/reechogain.toml` on commit ce398a8, the run that CI makes. Mismatch rows use 30 fixed-seed samples at tt. Rows that the specification asks for on the extracted core are judged on the schematic until the drawn core replaces it in that configuration.
+Every figure below is from `signoff run signoff/reechogain.toml`, the run that CI makes, on commit 0ade457. The drawn core is simulated from its extraction (Magic's netlist with its fingers merged, see Drawn core) and every other block from its schematic with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples at tt. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| gain_step_error (dB) | at most 0.2 | 0.000005 | 0.0000001 | 0.00035 | met, schematic |
-| phase_spread (deg) | at most 1.0 | 0.00004 | 0.000001 | 0.0019 | met, schematic |
-| supply_current_change (%) | at most 1.0 | 0.0002 | 0 | 0.0072 | met, schematic |
-| input_offset (mV, sigma) | at most 3.0 | 0.37 | | | met, schematic |
-| gain_mismatch (dB, sigma) | at most 0.1 | 0.041 | | | met, schematic |
-| input_noise (nV/rtHz) | at most 10 | 6.58 | 6.61 | 6.73 | met, schematic |
-| power (mW) | at most 1.7 | 1.380 | | | met, schematic |
-| channel_gain (dB) | at most 0.5 | 0.111 | | | met, schematic |
-| channel_codes (%) | at most 3.0 | 1.50 | 1.80 | 1.24 | met, schematic |
-| cmfb_stability (deg) | 60 to 180 | 77.4 | 83.3 | 70.4 | met, schematic |
-| startup (us) | at most 5.0 | 3.38 | 3.28 | 3.73 | met, schematic |
-| gain_step_error_mismatch (dB, every sample) | at most 0.2 | 0.110 | | | met, schematic |
-| phase_spread_mismatch (deg, every sample) | at most 1.0 | 0.010 | | | met, schematic |
-| reference_loop_stability (% overshoot) | at most 5 | 0.005 | 0 | 1.35 | met, schematic |
-| vdrv_loop_stability (% overshoot) | at most 5 | 0 | 0 | 0 | met, schematic |
-| phase_spread_stretch (deg) | at most 0.3 | 0.00004 | 0.000001 | 0.0019 | met, schematic (stretch) |
-| hd3 (dB rejection) | at least 55 | 48.3 | 47.2 | 49.4 | missed, schematic (stretch) |
-| core_gain_step_error (dB), `signoff sim layout/core.toml codes --corner C`, outside CI | at most 0.2 | 0.00007 | 0.00004 | 0.00028 | met, extracted core |
-| model_agreement, sequencer_bench, sequencer_reset, flow rows | | | | | not built, listed in `signoff/pending` |
+| gain_step_error (dB) | at most 0.2 | 0.000008 | 0.000004 | 0.00035 | met, extracted core |
+| phase_spread (deg) | at most 1.0 | 0.00003 | 0.00006 | 0.0016 | met, extracted core |
+| supply_current_change (%) | at most 1.0 | 0.0002 | 0 | 0.0073 | met, extracted core |
+| input_offset (mV, sigma) | at most 3.0 | 0.49 | | | met, extracted core |
+| gain_mismatch (dB, sigma) | at most 0.1 | 0.038 | | | met, extracted core |
+| input_noise (nV/rtHz) | at most 10 | 6.58 | 6.61 | 6.73 | met, extracted core |
+| power (mW) | at most 1.7 | 1.380 | | | met, extracted core |
+| channel_gain (dB) | at most 0.5 | 0.143 | | | met, extracted core |
+| channel_codes (%) | at most 3.0 | 1.48 | 1.78 | 1.22 | met, extracted core |
+| cmfb_stability (deg) | 60 to 180 | 77.4 | 83.2 | 70.4 | met, extracted core |
+| startup (us) | at most 5.0 | 3.38 | 3.29 | 3.73 | met, extracted core |
+| model_agreement (dB) | at most 0.2 | 0.045 | 0.046 | 0.042 | met, model against the extracted core |
+| sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | met, RTL and synthesised netlist |
+| flow_setup_slack, flow_hold_slack (ns) | at least 0 | 8.99, 0.20 | | | met, routed sequencer at the slow and fast Liberty corners |
+| flow_route (count) | 0 | 0 | | | met, routed sequencer |
+| gain_step_error_mismatch (dB, every sample) | at most 0.2 | 0.102 | | | met, extracted core |
+| phase_spread_mismatch (deg, every sample) | at most 1.0 | 0.012 | | | met, extracted core |
+| reference_loop_stability (% overshoot) | at most 5 | 0.03 | 0 | 1.31 | met, extracted core |
+| vdrv_loop_stability (% overshoot) | at most 5 | 0 | 0 | 0 | met, extracted core |
+| phase_spread_stretch (deg) | at most 0.3 | 0.00003 | 0.00006 | 0.0016 | met, extracted core (stretch) |
+| hd3 (dB rejection) | at least 55 | 48.7 | 47.5 | 49.7 | missed, extracted core (stretch) |
+| core_gain_step_error (dB), `signoff/core.toml` | at most 0.2 | 0.000008 | 0.000004 | 0.00035 | met, extracted core alone |
 
-The rows gain_step_error_mismatch, phase_spread_mismatch and the two loop rows are the project's own. HD3 is limited before the buffer: in a tt run of the hd3 deck with the same DFT applied to the summing nodes, they show 48.2 dB against 48.3 dB at the outputs, so the half-pairs' degeneration (gm Rs near 2 at 12.5 mV a side) or the PMOS loads set it. The two have not been separated yet.
+The rows gain_step_error_mismatch, phase_spread_mismatch and the two loop rows are the project's own. HD3 is limited before the buffer: in a tt run of the hd3 deck on the schematic with the same DFT applied to the summing nodes, they showed 48.2 dB against 48.3 dB at the outputs, so the half-pairs' degeneration (gm Rs near 2 at 12.5 mV a side) or the PMOS loads set it. The two have not been separated, and no attempt to raise it has been made. The planted faults (CMFB amplifier inputs swapped, one therm bit to two drivers, two cells a step in the sequencer, and a crossed drain on the wrong summing line in the layout) are each caught by the row they aim at.
 
-The crossings (ff and ss at 1.14 V and 70 C, ss at 1.26 V and 0 C, each with the passives at the opposite corner, and fast_hot with the input common mode 30 mV below vcmi) are run once outside CI by `make crossings` and recorded in `doc/crossings.md`, figure by figure with its command. Every binding row is met there. Absolute gain is lower when hot at 1.14 V (17.45 dB at code 8 at ss, 1.14 V, 70 C against 18.09 dB at tt), which channel_gain, held at tt only, does not judge.
+The crossings (ff and ss at 1.14 V and 70 C, ss at 1.26 V and 0 C, each with the passives at the opposite corner, and fast_hot with the input common mode 30 mV below vcmi) are run once outside CI by `make crossings` and recorded in `doc/crossings.md`, figure by figure with its command, on the same netlists as CI (commit 0ade457 with the op bench's probes renamed). Every binding row is met there. Absolute gain is lower when hot at 1.14 V, where the channel's gain error against 20log10(N) reaches 0.83 dB at ss, 1.14 V, 70 C, and channel_gain, held at tt only, does not judge it.
 
 ## Drawn core
 
@@ -95,7 +98,7 @@ The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL thro
 
 ## Notes
 
-The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 24 mV at tt, 28 mV at slow_cold and 15 mV at fast_hot. The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) still stops with "timestep too small", as `doc/channel_gate_level.md` records.
+The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 20 mV at tt, 23 mV at slow_cold and 12 mV at fast_hot (CI run on commit 0ade457). The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) still stops with "timestep too small", as `doc/channel_gate_level.md` records.
 
 ## Running it
 

@@ -58,7 +58,30 @@ After start the code walks from its present value to start_code one cell per clo
 
 ## Electrical characteristics
 
-ELECTRICAL_SUMMARY
+The figures below come from one whole run of `signoff run signoff/reechogain.toml` on commit 0ade457, the run that CI makes. They are worst over tt, slow_cold and fast_hot unless a corner is named. The drawn core is simulated from its extraction and every other block from its schematic with estimated wire loads.
+
+| Parameter | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| gain at code 8, 5 MHz | | 18.05 dB (17.80 dB at fast_hot) | tt | extracted core |
+| gain step error, codes 1 to 8 against 20log10(N/8) | at most 0.2 dB | 0.00035 dB | fast_hot | extracted core |
+| gain step error, 30 mismatch samples | at most 0.2 dB | 0.102 dB | tt | extracted core |
+| phase spread across codes 1 to 8, 5 MHz | at most 1.0 deg (0.3 deg stretch) | 0.0016 deg | fast_hot | extracted core |
+| phase at 5 MHz | | -17.3 to -18.3 deg | all | extracted core |
+| mute depth, code 0 against code 8 | | below -140 dB | all | extracted core |
+| supply current change across codes | at most 1 % | 0.0073 % | fast_hot | extracted core |
+| input offset, top code, sigma | at most 3 mV | 0.49 mV | tt | extracted core, 30 samples |
+| gain mismatch, top code, sigma | at most 0.1 dB | 0.038 dB | tt | extracted core, 30 samples |
+| input noise, top code, 5 MHz, source excluded | at most 10 nV/rtHz | 6.73 nV/rtHz | fast_hot | extracted core |
+| HD3 rejection at 0.4 Vpp out, top code, 5 MHz (stretch) | at least 55 dB | 47.5 dB, missed | slow_cold | extracted core |
+| power, all supplies, clock running | at most 1.7 mW | 1.380 mW | tt | extracted core |
+| channel gain error through the ramp | at most 0.5 dB | 0.143 dB | tt | extracted core, transient |
+| channel vector error through the ramp | at most 3 % | 1.78 % | slow_cold | extracted core, transient |
+| CMFB phase margin | 60 to 180 deg | 70.4 deg | fast_hot | extracted core |
+| start-up from 0 V | at most 5 us | 3.73 us | fast_hot | extracted core |
+| model against the channel's gain | at most 0.2 dB | 0.046 dB | slow_cold | model |
+| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL and synthesised netlist |
+| sequencer setup and hold slack, 20 MHz, 5 % derate | at least 0 ns | 8.99 ns, 0.20 ns | slow and fast Liberty | routed sequencer |
+| route and antenna violations | 0 | 0 | | routed sequencer |
 
 The full table of every row, with its limit, worst figure, corner and netlist, is generated from the same run in [electrical_table.md](electrical_table.md).
 
@@ -96,4 +119,9 @@ The sequencer routed by the kit's OpenROAD flow (`make seq-flow-png`):
 
 ## Limitations
 
-LIMITATIONS
+- HD3 misses the stretch row's 55 dB at every corner (47.5 to 49.7 dB at 0.4 Vpp out). The distortion is already at the summing nodes, so the degenerated half-pairs or the PMOS loads set it, and the buffer adds little.
+- The gate-level channel ramp, with the sequencer as kit-cell SPICE instead of d_cosim, stops with "timestep too small" at 2.95 us (`make channel-gate`, doc/channel_gate_level.md). The channel rows run the same synthesised netlist in d_cosim.
+- The drawn core is simulated from Magic's extraction with its fingers merged into multi-finger devices. The kit's PSP gives those about 0.47 pF less drain capacitance at each summing node than the single fingers that Magic writes, which moves the 5 MHz phase by about 2.8 degrees and the gain by about 0.1 dB at every code alike (doc/failures.md).
+- The bias, load, buffer and drivers are not drawn. They are simulated from schematics with estimated wire loads.
+- ngspice has no periodic noise analysis, so the noise figure is from .noise at a static code with the sequencer idle.
+- Offset per code in the model is the top-code sigma scaled by 8/N, not a block run.
