@@ -35,4 +35,5 @@ $(CORE_BUILD)/vga_core.spice: $(CORE_SPICE)
 .PHONY: core-png
 core-png: $(CORE_BUILD)/vga_core.gds
 	mkdir -p doc
-	klayout -zz -rd gds=$< -rd png=doc/core_layout.png -r layout/core_png.py
+	klayout -zz -rd gds=$< -rd png=doc/core_layout.png -rd width=1600 -rd height=170 -rd 'target=make core-png' \
+		-r layout/layout_png.py

@@ -11,4 +11,5 @@ seq-flow: setup
 
 seq-flow-png: seq-flow
 	mkdir -p doc
-	klayout -zz -rd gds=$(FLOW_GDS) -rd png=doc/sequencer_layout.png -r flow/layout_png.py
+	klayout -zz -rd gds=$(FLOW_GDS) -rd png=doc/sequencer_layout.png -rd width=640 -rd height=640 \
+		-rd 'target=make seq-flow-png' -r layout/layout_png.py

@@ -94,7 +94,7 @@ The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL thro
 
 ## Datasheet
 
-`doc/datasheet.md` is the channel's datasheet. Its curves come from sweep decks under `benches/curves/`, run by `make curves` through their own configuration (`doc/curves/curves.toml`, which includes the channel's, so the sweeps simulate the same cells and models as CI without being rows of it). `make electrical-table` writes `doc/electrical_table.md` from the last whole `signoff run` in `build/signoff/reechogain`.
+[doc/datasheet.md](doc/datasheet.md) is the channel's datasheet. Its curves come from sweep decks under `benches/curves/`, run by `make curves` through their own configuration (`doc/curves/curves.toml`, which includes the channel's, so the sweeps simulate the same cells and models as CI without being rows of it). `make electrical-table` writes `doc/electrical_table.md` from the last whole `signoff run` in `build/signoff/reechogain`.
 
 ## Notes
 
