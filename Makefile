@@ -40,9 +40,10 @@ channel: seq setup
 
 # CHANNEL WITH THE GATE-LEVEL SEQUENCER
 # The whole ramp at typical with the sequencer as kit-cell SPICE in place of its d_cosim model. The deck is
-# the channel bench with that one subcircuit swapped and run under trap, which passed the clock edge at 3.05 us
-# where gear stopped with timestep too small. A full run takes about half an hour, and the note records a
-# failure as well.
+# the channel bench with that one subcircuit swapped, and the note records a failure as well. ngspice lowers
+# trtol from 7 to 1 by itself whenever a circuit holds an XSPICE device, so the d_cosim bench always ran at 1.
+# The swapped deck has no such device and must set trtol=1 itself, because at 7 it stopped with timestep too
+# small at a clock edge under trap and under gear.
 GATE_DIR := build/channel_gate
 GATE_RUN := signoff sim $(GATE_DIR)/gate.toml channel_gate --corner tt --out $(GATE_DIR)/run
 
@@ -51,12 +52,12 @@ channel-gate: seq setup
 	mkdir -p $(GATE_DIR) doc
 	sed -e '/^\* GATE-LEVEL SEQUENCER IN D_COSIM/,/^\.ends vga_sequencer/c\
 	.include $$ROOT/build/seq/vga_sequencer.spice' \
-		-e '/^\* SIMULATOR OPTIONS/,/^\.options /{/^\*/d;s/^\.options method=gear /.options method=trap /}' \
+		-e '/^\* SIMULATOR OPTIONS/,/^\.options /{/^\*/d;s/^\.options .*/& trtol=1/}' \
 		benches/channel.sp > $(GATE_DIR)/channel.sp
 	! grep -q d_cosim $(GATE_DIR)/channel.sp
-	grep -q '^\.options method=trap ' $(GATE_DIR)/channel.sp
+	grep -q '^\.options .* trtol=1$$' $(GATE_DIR)/channel.sp
 	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name = "channel_gate"' \
-		'deck = "$(GATE_DIR)/channel.sp"' 'post = "python3 benches/channel_post.py"' 'minutes = 60' \
+		'deck = "$(GATE_DIR)/channel.sp"' 'post = "python3 benches/channel_post.py"' 'minutes = 90' \
 		> $(GATE_DIR)/gate.toml
 	start=$$(date +%s); $(GATE_RUN) > $(GATE_DIR)/signoff.log 2>&1; \
 		echo $$(($$(date +%s) - start)) > $(GATE_DIR)/seconds

@@ -125,6 +125,9 @@ set num_threads=1
 tran 1n $&stop_time
 
 * RECORD FOR THE SINE FIT
+* Time is written to full double precision, because two time points just after a clock edge can lie closer
+* than the default nine digits resolve, and the fit rejects a record whose time does not rise.
+set numdgt=16
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let code = (v(xdut.therm0) + v(xdut.therm1) + v(xdut.therm2) + v(xdut.therm3) + v(xdut.therm4) + v(xdut.therm5) + v(xdut.therm6) + v(xdut.therm7)) / v(vdda)

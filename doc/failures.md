@@ -46,7 +46,15 @@ With the adc_bridge thresholds at 0.4 and 0.6 of vdd, each clock edge passed thr
 
 ## Gate-level ramp stops at a clock edge
 
-The whole ramp with the sequencer as kit-cell SPICE (make channel-gate) stopped under trap at 2.95 us with "timestep too small" at node rst_n, after 6 minutes, during the code-3 dwell. Gear had stopped at 3.05 us. The channel bench runs the same synthesised netlist in d_cosim instead, and the power bench keeps the kit-cell SPICE over a short window. This run is still open, and doc/channel_gate_level.md records its last result.
+The whole ramp with the sequencer as kit-cell SPICE (make channel-gate) stopped under trap with "timestep too small" at 2.95 us at node rst_n, and at 2.65 us at node iref once the drawn core was in the channel configuration. Gear had stopped at 3.05 us at node clk. Every stop came at a rising clock edge, and the two under trap lay 0.38 and 0.46 ns into it, while the clock inverters of the 19 flops switch. The stimulus held no fault there: rst_n, start and the start code were steady, the clock had its 1 ns edges through 100 Ohm, no two breakpoints were close, and every net of the netlist has exactly one driver.
+
+The difference from the channel bench was the time-step control. ngspice lowers trtol from 7 to 1 by itself whenever a circuit holds an XSPICE device, so the bench with the sequencer in d_cosim has always run at trtol=1. The swapped deck has no such device and ran at 7, with about 40 % fewer time points. We tried three settings, each cut to 3.5 us at tt:
+
+- trap at trtol=7, as before: stopped at 2.65 us at node iref after 6 minutes.
+- trap at trtol=1: ran through in 11 minutes.
+- gear at trtol=1, the channel bench's own options: ran through in 13 minutes.
+
+The target now keeps the channel bench's options and adds trtol=1. The whole ramp at tt ran through in 35 minutes with gain_error_db = 0.1430 and vector_error_pct = 1.4771, against 0.143 and 1.4769 with the sequencer in d_cosim, as the note "Channel ramp with the gate-level sequencer at tt" records. A whole run under trap at trtol=1 also ran through, but the post script rejected its record, because two time points just after the clock edges at 10.30 and 10.35 us printed with the same time at nine digits. The channel bench therefore writes its record at full double precision.
 
 ## Stack out of saturation at every corner
 
