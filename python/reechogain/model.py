@@ -12,10 +12,10 @@ CELLS = 8
 CODES = range(0, CELLS + 1)
 ACTIVE_CODES = range(1, CELLS + 1)
 
-# Input offset sigma at the top code from the input_offset row (30 samples, schematic, tt, CI run ce398a8).
+# Input offset sigma at the top code from the input_offset row (30 samples, extracted core, tt, CI run 0ade457).
 # Every source of offset is a fixed current on the summing nodes while the gain goes with N, so the
 # input-referred sigma scales as 8/N.
-OFFSET_TOP_MV = 0.37
+OFFSET_TOP_MV = 0.49
 
 BLOCK_FILES = {"cell": "cell.log", "load": "load.log", "buffer": "buffer.log", "wire": "wire.txt"}
 

@@ -84,7 +84,7 @@ The behavioural model (`python/reechogain/model.py`) builds the gain law from bl
 
 `tests/test_gradient.py` applies a linear gradient of 0.1 % of Gm per cell pitch to the centroids that the layout script wrote. The code-1 step error is +0.004 dB for the drawn arrangement and -0.28 dB with the A halves on one side of the array and the B halves on the other.
 
-`make beamform` runs a 32-channel delay-and-sum on the model through a full ramp over an echo, against the same blocks with cells turned off instead of crossed, and records the result in `doc/beamforming.md`. Steered, the main lobe moves by at most 0.017 dB and 0.001 degrees at a code change. With cells off the phase moves 6.8 degrees from code 8 to code 1, and the main lobe is up to 2.1 dB and 6.1 degrees off at the first change.
+`make beamform` runs a 32-channel delay-and-sum on the model through a full ramp over an echo, against the same blocks with cells turned off instead of crossed, and records the result in `doc/beamforming.md`. On the extracted core at tt, steered, the main lobe moves by at most 0.016 dB and 0.001 degrees at a code change. With cells off the phase moves 6.1 degrees from code 8 to code 1, and the main lobe is up to 2.1 dB and 5.4 degrees off at the first change.
 
 ## Sequencer
 
@@ -98,7 +98,12 @@ The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL thro
 
 ## Notes
 
-The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 20 mV at tt, 23 mV at slow_cold and 12 mV at fast_hot (CI run on commit 0ade457). The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) still stops with "timestep too small", as `doc/channel_gate_level.md` records.
+The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 20 mV at tt, 23 mV at slow_cold and 12 mV at fast_hot (CI run on commit 0ade457). The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) runs the whole ramp at tt in about 35 minutes on one thread, and gives the same figures as the channel bench with the sequencer in d_cosim (`doc/channel_gate_level.md`). Its deck sets trtol=1 itself, because ngspice lowers trtol to 1 by itself only in circuits that hold an XSPICE device.
+
+| Sequencer model | gain_error_db | vector_error_pct |
+|---|---|---|
+| d_cosim (channel bench) | 0.143 | 1.4769 |
+| kit-cell SPICE (`make channel-gate`) | 0.1430 | 1.4771 |
 
 ## Running it
 
