@@ -37,7 +37,7 @@ The stack from vss is a cascoded tail, the degeneration, the input device, the c
 
 ## Results
 
-Every figure below is from `signoff run signoff/reechogain.toml`, the run that CI makes, on commit 0ade457. The drawn core is simulated from its extraction (Magic's netlist with its fingers merged, see Drawn core) and every other block from its schematic with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples at tt. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves.
+Every figure below is from `signoff run signoff/reechogain.toml`, the run that CI makes, on commit ee64f22 (the same figures as on 0ade457). The drawn core is simulated from its extraction (Magic's netlist with its fingers merged, see Drawn core) and every other block from its schematic with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples at tt. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL thro
 
 ## Notes
 
-The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 20 mV at tt, 23 mV at slow_cold and 12 mV at fast_hot (CI run on commit 0ade457). The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) runs the whole ramp at tt in about 35 minutes on one thread, and gives the same figures as the channel bench with the sequencer in d_cosim (`doc/channel_gate_level.md`). Its deck sets trtol=1 itself, because ngspice lowers trtol to 1 by itself only in circuits that hold an XSPICE device.
+The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 20 mV at tt, 23 mV at slow_cold and 12 mV at fast_hot (CI run on commit ee64f22). The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) runs the whole ramp at tt in about 35 minutes on one thread, and gives the same figures as the channel bench with the sequencer in d_cosim (`doc/channel_gate_level.md`). Its deck sets trtol=1 itself, because ngspice lowers trtol to 1 by itself only in circuits that hold an XSPICE device.
 
 | Sequencer model | gain_error_db | vector_error_pct |
 |---|---|---|

@@ -58,7 +58,7 @@ After start the code walks from its present value to start_code one cell per clo
 
 ## Electrical characteristics
 
-The figures below come from one whole run of `signoff run signoff/reechogain.toml` on commit 0ade457, the run that CI makes. They are worst over tt, slow_cold and fast_hot unless a corner is named. The drawn core is simulated from its extraction and every other block from its schematic with estimated wire loads.
+The figures below come from one whole run of `signoff run signoff/reechogain.toml` on commit ee64f22, the run that CI makes. They are worst over tt, slow_cold and fast_hot unless a corner is named. The drawn core is simulated from its extraction and every other block from its schematic with estimated wire loads.
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ Written by doc/curves/electrical_table.py through `make electrical-table` from `
 
 Each row of the channel's configuration is listed with its limit, the worst figure of the run over the corners and samples that the row holds at, and the netlist that gave it. Stretch rows gate nothing.
 
-2 of the run's 29 inputs differ from the working tree at commit 0ade457: `build/layout/vga_core.gds`, `build/seq/vga_sequencer.vvp`.
+2 of the run's 29 inputs differ from the working tree at commit ee64f22: `build/layout/vga_core.gds`, `build/seq/vga_sequencer.vvp`.
 
 | Row | Limit | Worst | Where | Netlist | Status | Conditions |
 |---|---|---|---|---|---|---|
