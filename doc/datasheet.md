@@ -119,7 +119,7 @@ The sequencer routed by the kit's OpenROAD flow (`make seq-flow-png`):
 
 ## Limitations
 
-- HD3 misses the stretch row's 55 dB at every corner (47.5 to 49.7 dB at 0.4 Vpp out). The distortion is already at the summing nodes, so the degenerated half-pairs or the PMOS loads set it, and the buffer adds little.
+- HD3 misses the stretch row's 55 dB at every corner (47.5 to 49.7 dB at 0.4 Vpp out). In a tt run on the schematic the summing nodes already showed 48.2 dB against 48.3 dB at the outputs, so the degenerated half-pairs or the PMOS loads set it, and the buffer adds little.
 - The drawn core is simulated from Magic's extraction with its fingers merged into multi-finger devices. The kit's PSP gives those about 0.47 pF less drain capacitance at each summing node than the single fingers that Magic writes, which moves the 5 MHz phase by about 2.8 degrees and the gain by about 0.1 dB at every code alike (doc/failures.md).
 - The bias, load, buffer and drivers are not drawn. They are simulated from schematics with estimated wire loads.
 - ngspice has no periodic noise analysis, so the noise figure is from .noise at a static code with the sequencer idle.
