@@ -100,7 +100,9 @@ After the start-up leg was widened, the power bench (whole channel with the sequ
 
 ## Extracted core found no operating point
 
-The codes bench on the first extraction of the core failed dynamic gmin, true gmin and source stepping, and its transient operating point had not finished after 30 minutes. In that extraction each rppd body was a net of its own, tied to ground only through 1e15 Ohm, below ngspice's default pivot floor of 1e-13 S, and pivtol=1e-17 was set to get past it. Once the resistor dummies were drawn as bare poly and the bodies extracted onto vss, that option was no longer needed, and it made slow_cold worse, so it is gone. With Magic's netlist as it is (one device a finger, 1,496 in all) the operating point at slow_cold still fails gmin and source stepping at code 0 and at some other codes, and ngspice falls back to a transient operating point of 60 to 120 s each. With `set ngdebug` the first node reported as NaN during gmin stepping is iref. Options that did not help at code 0: itl1, rshunt, gminsteps, srcsteps, gmin, abstol, vntol, reltol, gminfactor, nodesets on the bias nodes, and a kit diode clamping iref. The same extraction with its fingers merged back into the drawn multi-finger devices (next entry) converges at every code and corner by ordinary gmin stepping. In the first CI run with the core configuration on Magic's netlist, the codes bench at slow_cold was still running after 18 minutes of CPU, so both configurations now simulate the merged netlist.
+The codes bench on the first extraction of the core failed dynamic gmin, true gmin and source stepping, and its transient operating point had not finished after 30 minutes. In that extraction each rppd body was a net of its own, tied to ground only through 1e15 Ohm, below ngspice's default pivot floor of 1e-13 S, and pivtol=1e-17 was set to get past it. Once the resistor dummies were drawn as bare poly and the bodies extracted onto vss, that option was no longer needed, and it made slow_cold worse, so it is gone. With Magic's netlist as it is (one device a finger, 1,496 in all) the operating point at slow_cold still fails gmin and source stepping at code 0 and at some other codes, and ngspice falls back to a transient operating point of 60 to 120 s each. Options that did not help at code 0: itl1, rshunt, gminsteps, srcsteps, gmin, abstol, vntol, reltol, gminfactor, nodesets on the bias nodes, and a kit diode clamping iref.
+
+The causes were found later by bisecting the netlist. Gmin stepping puts its conductance on every node, the inner gate node of each PSP instance included, so a gate net carries one gmin for each device on it. In Magic's netlist vbc has 320 cascode fingers against 16 devices in the schematic, and it is held by one 3.4/1 diode at about 10 uA. Near gmin = 1e-7 the fingers draw about as much as that branch supplies, so the cascode bias stays half off and snaps on at 3e-8 to 1e-7, where the stepping stalled. 300 gate-only devices added to vbc of the schematic made 8 of 9 codes fail in the same way, while the same load on vbn changed nothing. Source stepping failed because of the bench's reference source: 10 uA into 10 MOhm has 100 V of compliance, so with the mirror off iref rose to 3.9 V at 40 % of the supply and fell back near half supply, where ngspice stopped at 51.7 %. That source also put NaN at iref into the first Newton steps. A source that gives out within 0.1 V of vdda, as an on-chip PMOS mirror would, let source stepping converge at all nine codes on Magic's netlist (481 s at slow_cold, against 1,369 s). It was not adopted, because the merged netlist (next entry) has 16 devices on vbc again and converges at every code and corner by ordinary gmin stepping in about 2.5 s a code. In the first CI run with the core configuration on Magic's netlist, the codes bench at slow_cold was still running after 18 minutes of CPU, so both configurations now simulate the merged netlist.
 
 ## Channel transient slow on the extracted core
 
