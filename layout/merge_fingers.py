@@ -43,7 +43,6 @@ def parse_mos(line):
 # summing nodes carry about 0.47 pF less in the merged netlist. Capacitors and resistors pass unchanged.
 def merge(lines):
     groups = {}
-    order = []
     out = []
     for line in lines:
         device = parse_mos(line) if line.startswith("X") else None
@@ -57,7 +56,6 @@ def merge(lines):
                params["w"], params["l"])
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
 
@@ -85,7 +83,7 @@ def merge(lines):
             f"w={width:.6g} l={first['params']['l']} ng={count} "
             f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
             + (f" {extra}" if extra else "") + "\n")
-    return merged, len(order), sum(len(v) for v in groups.values())
+    return merged, len(groups), sum(len(v) for v in groups.values())
 
 
 def main(argv=None):

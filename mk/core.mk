@@ -10,7 +10,7 @@ core: $(CORE_BUILD)/vga_core.gds $(CORE_BUILD)/vga_core.spice
 
 # EXTRACTED CORE FOR THE CHANNEL
 # signoff's own extraction, matched against the schematic, with its fingers merged back into the drawn
-# multi-finger devices. The core configuration simulates Magic's netlist as it is.
+# multi-finger devices, which both configurations in signoff/ simulate.
 core-extracted: $(CORE_BUILD)/vga_core_merged.spice
 
 $(CORE_BUILD)/vga_core_merged.spice: $(CORE_BUILD)/vga_core.gds $(CORE_BUILD)/vga_core.spice layout/merge_fingers.py

@@ -119,7 +119,7 @@ def netlist_text(netlist, drawn):
     return netlist
 
 
-def read_values(path):
+def read_values(path, drawn=()):
     """{row: [(where, value, netlist)]} from the run's values.csv."""
     with open(path, newline="") as handle:
         lines = list(csv.reader(handle))
@@ -138,7 +138,7 @@ def read_values(path):
             raise TableError(f"{path} line {number}: {row} is {text}")
         if netlist not in NETLISTS:
             raise TableError(f"{path} line {number}: unknown netlist {netlist!r}")
-        values.setdefault(row, []).append((where, value, NETLISTS[netlist]))
+        values.setdefault(row, []).append((where, value, netlist_text(NETLISTS[netlist], drawn)))
     return values
 
 
@@ -221,9 +221,8 @@ def run_origin(report, root):
 # DOCUMENT
 def document(config, run, generator, root):
     report = read_report(Path(run) / "report.json")
-    values = read_values(Path(run) / "spec" / "values.csv")
+    values = read_values(Path(run) / "spec" / "values.csv", drawn_cells(config, root))
     rows = read_rows(config, root)
-    drawn = drawn_cells(config, root)
     items = {item.get("name"): item for item in report["checks"]["spec"]["items"]}
     names = {row.name for row in rows}
     unknown = sorted(set(items) - names)
@@ -236,7 +235,6 @@ def document(config, run, generator, root):
     lines, pending = [], []
     for row in rows:
         cells, reason = row_line(row, items, values, report)
-        cells[4] = netlist_text(cells[4], drawn)
         lines.append("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
         if reason:
             pending.append(f"- {row.name}: {reason}")
