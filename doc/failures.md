@@ -115,3 +115,7 @@ Magic's DRC found 24 Metal1 spacing errors (M1.b) at one corner of the tap comb,
 ## Summing lines heavier than estimated
 
 The extracted sp and sn carried about 518 fF each and 63 fF between them, against the 150 fF estimate, because the two lines were adjacent and all 64 drain straps cross both. The coupling counts twice in the differential load. A vss line now runs between sn and sp on Metal4, and the extraction gives 301 fF from each line to vss, 51 fF to vdrv and 20 fF between them, 528 fF in all. The rest of the difference from the estimate is the drain straps, which cross both lines and the switch gate lines. The channel configuration now simulates the extracted core, so these loads are in every row that names it.
+
+## Start-up bench lost its tail probe on the extracted core
+
+The first CI run with the drawn core in the channel configuration failed startup at every corner with "RHS ... invalid". The bench read the tail current from the nets of cell 0, half A (xc0.xha.s1, s2 and tail), and the extracted core is flat, keeping only the net names of half B (xc0_xhb_s1 and so on). The startup and op benches now probe half B of cell 0, which carries the same tail current, and startup reads 49.7 to 50.3 uA at the three corners.
