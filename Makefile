@@ -11,7 +11,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 all: build
 
 # everything that the benches read, built from source
-build: seq core core-extracted
+# Every target that simulates the channel depends on this, so it works on a fresh clone.
+NETLISTS := seq core-extracted
+build: $(NETLISTS)
 
 setup: $(VENV)/installed
 
@@ -33,7 +35,7 @@ include mk/datasheet.mk
 # the channel transient at typical, with a plot of the output through the ramp
 CHANNEL_OUT := build/channel
 
-channel: seq setup
+channel: $(NETLISTS) setup
 	signoff sim $(CONFIG) channel --corner tt --out $(CHANNEL_OUT)
 	mkdir -p doc
 	$(PYTHON) benches/plot_channel.py $(CHANNEL_OUT)/spec/channel/tt/channel.txt doc/channel_ramp.png
@@ -48,7 +50,7 @@ GATE_DIR := build/channel_gate
 GATE_RUN := signoff sim $(GATE_DIR)/gate.toml channel_gate --corner tt --out $(GATE_DIR)/run
 
 .PHONY: channel-gate
-channel-gate: seq setup
+channel-gate: $(NETLISTS) setup
 	mkdir -p $(GATE_DIR) doc
 	sed -e '/^\* GATE-LEVEL SEQUENCER IN D_COSIM/,/^\.ends vga_sequencer/c\
 	.include $$ROOT/build/seq/vga_sequencer.spice' \
@@ -70,7 +72,7 @@ channel-gate: seq setup
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: seq setup
+signoff: $(NETLISTS) setup
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:

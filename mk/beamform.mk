@@ -6,7 +6,7 @@ BEAMFORM_RUN := signoff sim $(CONFIG) model --corner tt -j 1 --out $(BEAMFORM_DI
 PYTHON ?= python3
 
 .PHONY: beamform
-beamform: setup
+beamform: $(NETLISTS) setup
 	$(BEAMFORM_RUN)
 	$(PYTHON) benches/beamform.py --run $(BEAMFORM_DIR)/run/spec/model/tt --spice-init $(BEAMFORM_DIR)/run/spice \
 		--work $(BEAMFORM_DIR)/cells_off --doc doc/beamforming.md --png doc/beamforming.png \

@@ -3,6 +3,8 @@
 # The schematic for LVS is the four core files with the estimated wire loads taken out.
 CORE_BUILD := build/layout
 CORE_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Magic 8.3 stops with a segmentation fault when HOME is unset, so it gets an empty one of its own.
+MAGIC_HOME := $(abspath build/magic_home)
 CORE_SPICE := spice/vga_core.spice spice/vga_cell.spice spice/vga_halfpair.spice spice/vga_quad.spice
 
 .PHONY: core core-extracted
@@ -20,7 +22,8 @@ $(CORE_BUILD)/vga_core_merged.spice: $(CORE_BUILD)/vga_core.gds $(CORE_BUILD)/vg
 $(CORE_BUILD)/vga_core.gds layout/vga_core_centroids.csv &: layout/vga_core.tcl layout/rppd_extblock.py
 	mkdir -p $(CORE_BUILD)
 	rm -f $(CORE_BUILD)/vga_core.gds
-	magic -dnull -noconsole -rcfile $(CORE_MAGICRC) layout/vga_core.tcl > $(CORE_BUILD)/magic.log 2>&1 \
+	mkdir -p $(MAGIC_HOME)
+	HOME=$(MAGIC_HOME) magic -dnull -noconsole -rcfile $(CORE_MAGICRC) layout/vga_core.tcl > $(CORE_BUILD)/magic.log 2>&1 \
 		|| { cat $(CORE_BUILD)/magic.log; exit 1; }
 	! grep -q '^Error' $(CORE_BUILD)/magic.log
 	test -s $(CORE_BUILD)/vga_core.gds

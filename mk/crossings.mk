@@ -6,7 +6,7 @@ CROSSINGS_DIR := build/crossings
 CROSSINGS_JOBS ?= 3
 
 .PHONY: crossings
-crossings: seq setup
+crossings: $(NETLISTS) setup
 	rm -rf $(CROSSINGS_DIR)
 	$(PYTHON) benches/crossings.py config
 	signoff validate $(CROSSINGS_DIR)/crossings.toml

@@ -11,7 +11,7 @@ CURVES_SWEEPS := gain_phase noise_sweep hd3_level
 CURVES_PHASE_CORNERS := tt slow_cold fast_hot
 
 .PHONY: curves electrical-table
-curves: seq setup
+curves: $(NETLISTS) setup
 	signoff validate $(CURVES_CONFIG)
 	mkdir -p $(CURVES_DIR)
 	for bench in $(CURVES_SWEEPS); do \
@@ -27,7 +27,13 @@ curves: seq setup
 		--generator "make curves"
 
 # ELECTRICAL TABLE
-# from the last whole run of the channel configuration, left in build/signoff by make signoff or CI
-electrical-table: setup
-	$(PYTHON) doc/curves/electrical_table.py --config $(CONFIG) --run build/signoff/reechogain \
+# from the last whole run of the channel configuration, left in build/signoff by make signoff or CI, or
+# from a run made here when there is none
+ELECTRICAL_RUN := build/signoff/reechogain
+
+$(ELECTRICAL_RUN)/report.json: | $(NETLISTS) setup
+	signoff run $(CONFIG)
+
+electrical-table: setup $(ELECTRICAL_RUN)/report.json
+	$(PYTHON) doc/curves/electrical_table.py --config $(CONFIG) --run $(ELECTRICAL_RUN) \
 		--doc doc/electrical_table.md --generator "make electrical-table"
