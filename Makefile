@@ -1,5 +1,13 @@
 CONFIG := signoff/reechogain.toml
 
+# HOME
+# Magic 8.3 stops with a segmentation fault when HOME is unset, and signoff runs it for every extraction,
+# so a missing HOME becomes an empty folder under build.
+ifeq ($(HOME),)
+export HOME := $(abspath build/home)
+$(shell mkdir -p $(HOME))
+endif
+
 # PYTHON ENVIRONMENT
 # signoff runs the post scripts as python3, so the venv leads PATH for every recipe.
 VENV := build/venv
