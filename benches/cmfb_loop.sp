@@ -8,7 +8,7 @@ reechogain CMFB loop gain and phase margin
 
 * CHANNEL WITH THE LOOP OPEN
 XBIAS iref vbn vbc vbp vcmi vocm vdrv vdda 0 vga_bias
-XCORE inp inn sp sn vdrv s0 s1 s2 s3 s4 s5 s6 s7 x0 x1 x2 x3 x4 x5 x6 x7 vbn vbc 0 vga_core
+XCORE inp inn sp sn vdrv s0 s1 s2 s3 s4 s5 s6 s7 x0 x1 x2 x3 x4 x5 x6 x7 vbn vdda 0 vga_core
 XDRV0 therm0 s0 x0 vdrv 0 vga_driver
 XDRV1 therm1 s1 x1 vdrv 0 vga_driver
 XDRV2 therm2 s2 x2 vdrv 0 vga_driver

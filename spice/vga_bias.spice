@@ -38,22 +38,24 @@ XMP0 np0 vbn vss vss sg13_lv_nmos w=40u l=2u ng=4
 XMSU vbp vbn vbc vss sg13_lv_nmos w=10u l=1u
 
 * LEVEL LADDER
-* The taps are ratios of vdda, set so that the stack devices share the headroom evenly at
-* 1.14 V and 70 C. Colder or at a higher supply every device gains.
-XRL1 vdda vocm vss rppd w=2u l=58.9u
+* The taps are ratios of vdda. The tail tap sits just above the tail device's Vdsat at 1.14 V
+* and 70 C, and the rest of the headroom goes to the PMOS loads, whose output conductance at
+* the signal peak sets HD3. Colder or at a higher supply every device gains.
+XRL1 vdda vocm vss rppd w=2u l=88.9u
 XRL2 vocm drain_tap vss rppd w=2u l=70.9u
 XRL3 drain_tap tail_tap vss rppd w=2u l=41.2u
-XRL4 tail_tap vss vss rppd w=2u l=69u
+XRL4 tail_tap vss vss rppd w=2u l=39u
 
 * VCMI COLUMN
 * Replica input device and degeneration at half a side's current, standing on the tail tap,
 * so that an input at vcmi puts the real tails on the tap. The sink takes back what the
-* column brings, so the tap carries no current.
+* column brings, so the tap carries no current. XMTAC is held on from vdda like the tails'
+* upper devices.
 XMAP vcmi vbp vdda vdda sg13_lv_pmos w=25u l=1u ng=2
 XMA vcmi vcmi sa vss sg13_lv_nmos w=40u l=1u ng=4
 XRSA1 sa source_mid vss rppd w=1u l=12u
 XRSA2 source_mid tail_tap vss rppd w=1u l=12u
-XMTAC tail_tap vbc nta vss sg13_lv_nmos w=50u l=1u ng=5
+XMTAC tail_tap vdda nta vss sg13_lv_nmos w=50u l=1u ng=5
 XMTA nta vbn vss vss sg13_lv_nmos w=50u l=2u ng=5
 
 * DRAIN LEVEL

@@ -11,10 +11,11 @@ XM2 db inn s2 vss sg13_lv_nmos w=80u l=1u ng=8
 XR1 s1 tail vss rppd w=1u l=12u
 XR2 s2 tail vss rppd w=1u l=12u
 
-* CASCODED TAIL
-* 50 uA, five reference units. Both devices are wide enough to run near weak inversion,
-* where Vdsat is close to its floor of about 4kT/q, because the stack has little headroom
-* to spare at 1.14 V. The 400 um2 tail also keeps its mismatch small at code 1.
+* TAIL
+* 50 uA, five reference units. The channel ties XMC's gate to vdda, so it passes the tail
+* current with a few mV of drop and XMT's drain sits near the tail tap. XMT is wide enough to
+* run near weak inversion, where Vdsat is close to its floor of about 4kT/q, and its 400 um2
+* keeps the mismatch small at code 1.
 XMC tail vbc tc vss sg13_lv_nmos w=200u l=1u ng=20
 XMT tc vbn vss vss sg13_lv_nmos w=200u l=2u ng=20
 .ends vga_halfpair

@@ -13,9 +13,9 @@ XMCN sn vctl vdda vdda sg13_lv_pmos w=100u l=1u ng=10
 
 * DIFFERENTIAL LOAD RESISTOR
 * split at its midpoint, which senses the common mode and carries no common-mode current
-* 31.3 um halves put the top-code gain at 18.06 dB at tt
-XRLP sp cmsense vss rppd w=2u l=31.3u
-XRLN cmsense sn vss rppd w=2u l=31.3u
+* 28 um halves put the top-code gain at 18.07 dB at tt
+XRLP sp cmsense vss rppd w=2u l=28u
+XRLN cmsense sn vss rppd w=2u l=28u
 
 * CMFB AMPLIFIER
 * 1 uA per side. The inputs sit near 0.9 V, so the input devices are long (Vgs about 0.45 V)

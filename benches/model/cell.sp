@@ -17,11 +17,11 @@ Vinp inp cm dc 0 ac 0.5
 Vinn inn cm dc 0 ac -0.5
 
 * STRAIGHT
-XHS inp inn das dbs vbn vbc 0 vga_halfpair
+XHS inp inn das dbs vbn vdda 0 vga_halfpair
 XQS das dbs sps sns vdrv 0 0 vga_quad
 
 * CROSSED
-XHX inp inn dax dbx vbn vbc 0 vga_halfpair
+XHX inp inn dax dbx vbn vdda 0 vga_halfpair
 XQX dax dbx spx snx 0 vdrv 0 vga_quad
 
 * DRAINS HELD AT VOCM
