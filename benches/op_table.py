@@ -15,6 +15,8 @@ KIT = "ihp-sg13g2"
 CODE = 8
 THIN_MV = 30.0  # the margin aimed for at every peak
 OFF_VGT = -0.1  # a device this far below threshold is reported as off
+# held on from vdda as series switches in the linear region, where a negative margin is expected
+SWITCHES = {"halfpair XMC", "bias XMTAC"}
 
 
 # CASES
@@ -47,18 +49,13 @@ CASES = [
 RESISTOR_WORDS = {"typ": "typical", "wcs": "wcs", "bcs": "bcs"}
 
 
-def sections(case):
-    # Capacitors carry no DC current, so their corner stays typical.
-    return [
-        ("cornerMOSlv.lib", f"mos_{case.process}"),
-        ("cornerRES.lib", f"res_{case.res}"),
-        ("cornerCAP.lib", "cap_typ"),
-    ]
-
-
 # NETLIST
-SPICE_FILES = ["vga_bias", "vga_halfpair", "vga_quad", "vga_driver", "vga_load", "vga_buffer",
-               "vga_cell", "vga_core", "vga_analog"]
+# signoff supplies the leaf blocks as schematics. The core's internal nodes and devices are probed by their
+# schematic names, which Magic's extraction does not keep, and capacitance moves no DC level.
+CELLS = ["vga_bias", "vga_core", "vga_driver", "vga_load", "vga_buffer"]
+PARENTS = ["vga_cell", "vga_core", "vga_analog"]
+CORE_SCHEMATIC = "build/layout/vga_core.spice"  # the core with its cell, half-pair and quad (make core)
+BENCH = "op_table"
 
 NODES = {
     "vdda": "v(vdda)",
@@ -175,19 +172,15 @@ def fixture_text(offset):
     return fixture[:index] + sources + fixture[index + 1:]
 
 
-def deck_text(case, devices, options, offset):
-    lines = [f"reechogain operating point, {case.name}"]
-    lines += [f".lib {name} {section}" for name, section in sections(case)]
-    lines += [
-        ".include sg13g2_stdcell.spice",
+def deck_text(devices, offset):
+    lines = [
+        "reechogain operating point",
         # Gmin and source stepping failed at ss, 1.26 V, 0 C with the input 30 mV low, and ngspice
         # then falls back to a transient operating point, which this table refuses. A 1 TOhm shunt
         # on every node lets Newton converge directly and moves no level.
-        f".option {options} rshunt=1e12",
-        f".temp {case.temp}",
-        f".param vdd={case.vdd}",
+        ".option rshunt=1e12",
     ]
-    lines += [f".include $ROOT/spice/{name}.spice" for name in SPICE_FILES]
+    lines += [f".include $ROOT/spice/{name}.spice" for name in PARENTS]
     lines += [
         f".param code={CODE} vid=0 vpeak=0",
     ]
@@ -211,15 +204,19 @@ def deck_text(case, devices, options, offset):
     return "\n".join(lines), list(probes)
 
 
-def check_sections(kit_models):
+# CONFIGURATION
+# Each case is a corner of a configuration written here, and signoff sim runs it, as for the crossings.
+# Capacitors carry no DC current, so their corner stays typical.
+def config_text(options, deck):
+    lines = ['kind = "analog"', f'kit = "{KIT}"', ""]
     for case in CASES:
-        for name, section in sections(case):
-            path = kit_models / name
-            if not path.is_file():
-                raise ValueError(f"{path} is missing")
-            pattern = re.compile(rf"^\s*\.lib\s+{re.escape(section)}\s*$", re.IGNORECASE | re.MULTILINE)
-            if not pattern.search(path.read_text()):
-                raise ValueError(f"{path} has no section {section}")
+        lines += ["[[corner]]", f'name = "{case.name}"', f'process = "{case.process}"', f"vdd = {case.vdd:g}",
+                  f"temp = {case.temp:g}", f'res = "{case.res}"', 'cap = "typ"', 'hbt = "typ"', ""]
+    lines += ["[library]", f"cells = [{', '.join(f'{chr(34)}{cell}{chr(34)}' for cell in CELLS)}]",
+              'schematic = "spice/{cell}.spice"', "", "[[cell]]", 'name = "vga_core"',
+              f'schematic = "{CORE_SCHEMATIC}"', "", "[spice]", f'options = "{options}"', "",
+              "[[bench]]", f'name = "{BENCH}"', f'deck = "{deck}"', ""]
+    return "\n".join(lines)
 
 
 # RUNS
@@ -229,22 +226,22 @@ FAILURE = re.compile(r"error|abort|iteration limit|timestep too small|transient 
                      re.IGNORECASE)
 
 
-def run_case(case, folder, deck, keys, environment, spiceinit):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "op.sp").write_text(deck)
-    log = folder / "op.log"
+def run_case(case, config, folder, keys):
+    out = folder / case.name
+    log = folder / f"{case.name}.log"
+    command = ["signoff", "sim", "-j", "1", "--samples", "0", str(config), BENCH, "--corner", case.name,
+               "--out", str(out)]
     with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=environment,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
+        result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise ValueError(f"{case.name}: ngspice exited with {result.returncode}, see {log}")
+        raise ValueError(f"{case.name}: signoff sim exited with {result.returncode}, see {log}")
+    run_log = out / "spec" / BENCH / case.name / "run.log"
+    if not run_log.is_file():
+        raise ValueError(f"{case.name}: {run_log} is missing")
+    text = run_log.read_text(errors="replace")
     for line in text.splitlines():
         if FAILURE.search(line):
-            raise ValueError(f"{case.name}: '{line.strip()}' in {log}")
+            raise ValueError(f"{case.name}: '{line.strip()}' in {run_log}")
 
     printed = {}
     for line in text.splitlines():
@@ -257,7 +254,7 @@ def run_case(case, folder, deck, keys, environment, spiceinit):
         try:
             values[key] = float(text_value)
         except (TypeError, ValueError):
-            raise ValueError(f"{case.name}: {key} was not printed as a number ({text_value!r}) in {log}")
+            raise ValueError(f"{case.name}: {key} was not printed as a number ({text_value!r}) in {run_log}")
     return values
 
 
@@ -296,7 +293,7 @@ def node_rows(values):
 
 
 NODE_LABELS = [
-    ("tail drain", "2 Vdsat + 50 mV", "0.25 / 0.25 / 0.25"),
+    ("tail drain", "tail device Vdsat plus the switch drop", "0.25 / 0.25 / 0.25"),
     ("input source", "tail plus I_tail * Rs / 2 (80 mV)", "0.33 / 0.33 / 0.33"),
     ("vcmi", "input source plus Vgs", "0.77 / 0.64 / 0.64"),
     ("input drain", "source plus Vdsat plus 60 mV", "0.49 / 0.49 / 0.49"),
@@ -335,7 +332,6 @@ def rule_rows(devices):
 
     return [
         ("tail device", "Vds - Vdsat", peak(find(devices, "halfpair XMT"), 0)),
-        ("tail cascode", "Vds - Vdsat", peak(find(devices, "halfpair XMC"), 0)),
         ("input device at the input peak", "Vds - 12.5 mV - Vdsat",
          peak(find(devices, "halfpair XM1"), INPUT_PEAK)),
         ("quad A switch at the negative peak", "Vds - 0.11 V - Vdsat",
@@ -403,6 +399,8 @@ def findings(devices, results, rules):
     # Devices of one group with equal margins, such as the two sides of a pair, share a line.
     merged = {}
     for device in devices:
+        if device.label in SWITCHES:
+            continue
         margins = [(margin_mv(results[case.name], device), case) for case in CASES]
         rounded = tuple(None if value is None else round(value) for value, _ in margins)
         merged.setdefault((device.block, device.group, rounded), (margins, []))[1].append(device.name)
@@ -450,7 +448,7 @@ def document(devices, results, offset_mv):
     load = find(devices, "load XMFP")
     inputs = find(devices, "halfpair XM1")
     tail = find(devices, "halfpair XMT")
-    cascode = find(devices, "halfpair XMC")
+    switch = find(devices, "halfpair XMC")
     vcmi = [results[name]["vcmi"] for name in names]
     output = [common_mode(results[name], "outp", "outn") for name in names]
     rules = rule_rows(devices)
@@ -476,9 +474,9 @@ def document(devices, results, offset_mv):
         "",
         f"The channel is held at code {CODE} with the static fixture of the benches: kit inverters drive "
         f"the therm bits, the 1 kOhm differential source takes its common mode from {source_level(offset_mv)}, "
-        "and vcmi and each output carry 2 pF. Each case is a plain ngspice operating point on the kit's corner library sections "
-        "for the MOS devices and rppd. The capacitor corner stays typical because no capacitor carries DC "
-        "current. Core nodes and devices are read in cell 0, half A, whose quad has its straight gates tied "
+        "and vcmi and each output carry 2 pF. Each case is a corner of a configuration that the script writes, "
+        "run by `signoff sim` on the schematics of every block. The capacitor corner stays typical because no "
+        "capacitor carries DC current, and the drawn core's extraction adds capacitance only. Core nodes and devices are read in cell 0, half A, whose quad has its straight gates tied "
         "to vdrv. Quad B of the same cell is switched by its driver, which runs from vdrv.",
         "",
         table(["Case", "Process", "vdda", "Temperature", "rppd", "Signoff corner"], case_rows),
@@ -487,7 +485,10 @@ def document(devices, results, offset_mv):
         "",
         "Node voltages are in volts. The PMOS Vsd row is vdda less the summing-node common mode and its "
         f"{SUMMING_PEAK:.2f} V peak. The planned column gives slow_cold, fast_hot and ff at 1.14 V and 70 C "
-        "from the headroom table of the architecture (reechogain architecture, Operating point and headroom).",
+        "from the headroom table of the architecture (reechogain architecture, Operating point and headroom). "
+        "That plan had a cascoded tail. The channel now holds the tail's upper device on as a switch and "
+        "gives the 0.15 V it took to the PMOS loads, so the tail drain sits below the plan and the PMOS Vsd "
+        "above it.",
         "",
         table(["Node", "Must hold"] + names + ["Planned"], node_table),
         "",
@@ -508,10 +509,12 @@ def document(devices, results, offset_mv):
         f"{typical[f'{load.label}.vgt'] * 1e3:.0f} mV and vdss = {typical[f'{load.label}.vdss'] * 1e3:.0f} mV, "
         f"and the input device ({inputs.label}), near weak inversion, has "
         f"{typical[f'{inputs.label}.vgt'] * 1e3:.0f} mV and {typical[f'{inputs.label}.vdss'] * 1e3:.0f} mV. "
-        "The intrinsic gain confirms where vdss puts the edge. At tt the tail cascode "
-        f"({cascode.label}) has a margin of {margin_mv(typical, cascode):.0f} mV and gm/gds = "
-        f"{intrinsic_gain(typical, cascode):.1f}, and the tail device ({tail.label}) has "
-        f"{margin_mv(typical, tail):.0f} mV and gm/gds = {intrinsic_gain(typical, tail):.1f}.",
+        "The intrinsic gain confirms where vdss puts the edge. At tt the tail device "
+        f"({tail.label}) has a margin of {margin_mv(typical, tail):.0f} mV and gm/gds = "
+        f"{intrinsic_gain(typical, tail):.1f}. The tail's upper device ({switch.label}) and its replica "
+        "in the bias are held on from vdda and run as switches in the linear region, so their margins are "
+        f"negative by design (Vds {typical[f'{switch.label}.vds'] * 1e3:.0f} mV at tt) and the findings "
+        "leave them out.",
         "",
         f"Negative margins are in bold and margins under {THIN_MV:.0f} mV in italics. A device more than "
         f"{-OFF_VGT * 1e3:.0f} mV below threshold is shown as off.",
@@ -551,31 +554,27 @@ def main():
                         help="input common mode relative to vcmi, in mV")
     arguments = parser.parse_args()
 
+    build = Path(arguments.build)
     try:
-        if not os.environ.get("PDK_ROOT"):
-            raise ValueError("PDK_ROOT is not set")
-        kit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
-        spiceinit = kit / ".spiceinit"
-        if not spiceinit.is_file():
-            raise ValueError(f"{spiceinit} is missing")
-        check_sections(kit / "models")
         options = tomllib.loads((ROOT / "signoff" / "reechogain.toml").read_text())["spice"]["options"]
         devices = [device for block in BLOCKS for device in read_devices(*block)]
         rule_rows(devices)
-    except (OSError, KeyError, ValueError) as error:
+        deck, keys = deck_text(devices, arguments.cm_offset_mv / 1e3)
+        if build.exists():
+            shutil.rmtree(build)
+        build.mkdir(parents=True)
+        (build / f"{BENCH}.sp").write_text(deck)
+        config = build / f"{BENCH}.toml"
+        config.write_text(config_text(options, os.path.relpath(build / f"{BENCH}.sp", ROOT)))
+        subprocess.run(["signoff", "validate", str(config)], cwd=ROOT, check=True)
+    except (OSError, KeyError, ValueError, subprocess.CalledProcessError) as error:
         print(f"op_table: {error}", file=sys.stderr)
         return 1
 
-    # The kit's .spiceinit expands $PDK, which may name another kit in this shell.
-    environment = dict(os.environ, PDK=KIT, ROOT=str(ROOT))
-    build = Path(arguments.build)
     results = {}
     errors = []
-    with ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, 2))) as pool:
-        futures = {}
-        for case in CASES:
-            deck, keys = deck_text(case, devices, options, arguments.cm_offset_mv / 1e3)
-            futures[case.name] = pool.submit(run_case, case, build / case.name, deck, keys, environment, spiceinit)
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = {case.name: pool.submit(run_case, case, config, build, keys) for case in CASES}
         for name, future in futures.items():
             try:
                 results[name] = future.result()
