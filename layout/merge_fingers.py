@@ -38,9 +38,11 @@ def parse_mos(line):
 # ran over ten minutes on them. Fingers with the same gate, bulk, model, width and length between the
 # same two nets are written back as the multi-finger device that the generator drew, with ng fingers and
 # the summed width, junction areas and perimeters, each area taken from the side of the finger that
-# faces the merged device's drain. Note that the kit's PSP does not treat the two forms alike: an
-# 8-finger switch shows 37.4 fF at its drain with ng=8 and 51.4 fF as eight single fingers, and the
-# summing nodes carry about 0.47 pF less in the merged netlist. Capacitors and resistors pass unchanged.
+# faces the merged device's drain. The sums are the drawn diffusion and equal the kit's own formula for
+# the generator's device. Note that the two forms still differ at the drain by the gate's outer fringe,
+# which the kit's model card scales as 1/ng (cfrw = 2e-16/ng): eight single fingers carry eight times the
+# fringe of one ng=8 device, about 14 fF more on an 80/1 switch, and the summing nodes carry about
+# 0.47 pF more in Magic's netlist. Capacitors and resistors pass unchanged.
 def merge(lines):
     groups = {}
     out = []

@@ -76,7 +76,7 @@ vga_core is drawn by `layout/vga_core.tcl`, one Magic script on the kit's device
 
 `signoff/core.toml` holds the drawn core alone: DRC, LVS and capacitance extraction on the GDS, and core_gain_step_error at every corner on the merged netlist described below. A planted layout slip (`tests/faults/layout_crossed_drain.patch`, the second side of every half landing its crossed drain on sp) must fail LVS there.
 
-The channel configuration lists vga_core with its layout, so every row that names the core runs on its extraction. Magic writes each finger as a device of its own (1,496 of them), which made the channel transient take over nine minutes of CPU at tt and left several operating points at slow_cold to ngspice's slow transient fallback. `make core-extracted` takes signoff's own extraction and merges the fingers back into the 130 multi-finger devices that the generator drew, keeping every extracted capacitor, and the channel configuration simulates that netlist. The kit's PSP does not treat the two forms alike, so the merged core carries about 0.47 pF less at each summing node: at tt it gives 18.05 dB and -17.8 degrees at code 8, against 17.95 dB and -20.5 degrees on Magic's per-finger netlist (`signoff sim`, codes bench, commit 92a5b77). Both meet every step and phase row. The extracted summing lines carry 528 fF each, 301 fF of it to the vss shields and 20 fF between the two.
+The channel configuration lists vga_core with its layout, so every row that names the core runs on its extraction. Magic writes each finger as a device of its own (1,496 of them), which made the channel transient take over nine minutes of CPU at tt and left several operating points at slow_cold to ngspice's slow transient fallback. `make core-extracted` takes signoff's own extraction and merges the fingers back into the 130 multi-finger devices that the generator drew, keeping every extracted capacitor, and the channel configuration simulates that netlist. Both forms carry the drawn diffusion, which equals the kit's own multi-finger formula (`tests/test_merge_fingers.py`), but the kit's model card scales the gate's outer fringe as 1/ng, so the merged core carries about 0.47 pF less at each summing node: at tt it gives 18.05 dB and -17.8 degrees at code 8, against 17.95 dB and -20.5 degrees on Magic's per-finger netlist (`signoff sim`, codes bench, commit 92a5b77). Both meet every step and phase row. The extracted summing lines carry 528 fF each, 301 fF of it to the vss shields and 20 fF between the two.
 
 ## Model
 

@@ -120,7 +120,7 @@ The sequencer routed by the kit's OpenROAD flow (`make seq-flow-png`):
 ## Limitations
 
 - HD3 misses the stretch row's 55 dB at every corner (47.5 to 49.7 dB at 0.4 Vpp out). In a tt run on the schematic the summing nodes already showed 48.2 dB against 48.3 dB at the outputs, so the degenerated half-pairs or the PMOS loads set it, and the buffer adds little.
-- The drawn core is simulated from Magic's extraction with its fingers merged into multi-finger devices. The kit's PSP gives those about 0.47 pF less drain capacitance at each summing node than the single fingers that Magic writes, which moves the 5 MHz phase by about 2.8 degrees and the gain by about 0.1 dB at every code alike (doc/failures.md).
+- The drawn core is simulated from Magic's extraction with its fingers merged into multi-finger devices. Both that netlist and Magic's single fingers carry the drawn diffusion (for an 80/1 switch of 8 fingers, 15.2 um2 and 83.04 um of drain, which is also the kit's own formula). They differ by the gate's outer fringe, which the kit's model card scales as 1/ng, so the merged netlist is the device as the kit models it and the single fingers would carry about 0.47 pF more at each summing node. That would move the 5 MHz phase by about 2.8 degrees and the gain by about 0.1 dB at every code alike (doc/failures.md).
 - The bias, load, buffer and drivers are not drawn. They are simulated from schematics with estimated wire loads.
 - ngspice has no periodic noise analysis, so the noise figure is from .noise at a static code with the sequencer idle.
 - Offset per code in the model is the top-code sigma scaled by 8/N, not a block run.
