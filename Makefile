@@ -34,6 +34,7 @@ $(VENV)/installed: pyproject.toml
 include mk/sequencer.mk
 include mk/op.mk
 include mk/crossings.mk
+include mk/hd3split.mk
 include mk/core.mk
 include mk/flow.mk
 include mk/beamform.mk

@@ -41,6 +41,7 @@ FIGURES = [
     ("codes", "mute_db", "mute depth, code 0 against code 8 (dB)"),
     ("idd", "change_pct", "supply current change (%)"),
     ("noise", "en_nv", "input noise (nV/rtHz)"),
+    ("hd3", "hd3_rejection_db", "HD3 rejection at full scale (dB)"),
     ("cmfb_loop", "phase_margin_deg", "CMFB phase margin (deg)"),
     ("cmfb_loop", "unity_mhz", "CMFB unity-gain frequency (MHz)"),
     ("startup", "settle_us", "start-up (us)"),

@@ -5,12 +5,12 @@ reechogain start-up from a supply ramp
 .include $ROOT/spice/vga_analog.spice
 
 * OPERATING RANGES
-* op gave vcmi 0.640 to 0.738 V, vdrv 0.862 to 0.938 V and vocm 0.860 to 0.952 V over tt,
-* slow_cold and fast_hot, and each range is widened by about 50 mV. A tail (cell 0, half A) must
-* carry its 50 uA within 10 %.
-.param vcmi_low=0.59 vcmi_high=0.79
-.param vdrv_low=0.81 vdrv_high=0.99
-.param vocm_low=0.81 vocm_high=1.0
+* The operating-point table gave vcmi 0.467 to 0.584 V, vdrv 0.691 to 0.786 V and vocm 0.762 to
+* 0.844 V over tt, slow_cold and fast_hot, and each range is widened by about 50 mV. A tail (cell 0,
+* half A) must carry its 50 uA within 10 %.
+.param vcmi_low=0.42 vcmi_high=0.63
+.param vdrv_low=0.64 vdrv_high=0.84
+.param vocm_low=0.71 vocm_high=0.89
 .param itail_low=45u itail_high=55u
 .csparam vcmi_low=vcmi_low vcmi_high=vcmi_high vdrv_low=vdrv_low vdrv_high=vdrv_high
 .csparam vocm_low=vocm_low vocm_high=vocm_high itail_low=itail_low itail_high=itail_high

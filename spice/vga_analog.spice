@@ -4,9 +4,9 @@
 XBIAS iref vbn vbc vbp vcmi vocm vdrv vdda vss vga_bias
 
 * CORE
-* The tail cascodes are held on from vdda and pass the tail current with a few mV of drop. The
-* 0.15 V that they took as cascodes goes to the PMOS loads, whose output conductance at the signal
-* peak set HD3 (45 to 49 dB against 55).
+* The tails' upper devices are held on from vdda and pass the tail current with a few mV of drop.
+* The 0.15 V that they took as cascodes goes to the PMOS loads and the quad switches. The loads'
+* output conductance at the signal peak had set HD3 near 48 dB.
 XCORE inp inn sp sn vdrv s0 s1 s2 s3 s4 s5 s6 s7 x0 x1 x2 x3 x4 x5 x6 x7 vbn vdda vss vga_core
 
 * DRIVERS

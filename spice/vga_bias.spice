@@ -39,10 +39,11 @@ XMSU vbp vbn vbc vss sg13_lv_nmos w=10u l=1u
 
 * LEVEL LADDER
 * The taps are ratios of vdda. The tail tap sits just above the tail device's Vdsat at 1.14 V
-* and 70 C, and the rest of the headroom goes to the PMOS loads, whose output conductance at
-* the signal peak sets HD3. Colder or at a higher supply every device gains.
-XRL1 vdda vocm vss rppd w=2u l=88.9u
-XRL2 vocm drain_tap vss rppd w=2u l=70.9u
+* and 70 C. vocm takes enough of what is left to keep the buffer sinks saturated at the negative
+* peak, and the rest goes to the PMOS loads, whose output conductance at the signal peak sets
+* HD3. Colder or at a higher supply every device gains.
+XRL1 vdda vocm vss rppd w=2u l=78.9u
+XRL2 vocm drain_tap vss rppd w=2u l=80.9u
 XRL3 drain_tap tail_tap vss rppd w=2u l=41.2u
 XRL4 tail_tap vss vss rppd w=2u l=39u
 

@@ -106,7 +106,7 @@ The causes were found later by bisecting the netlist. Gmin stepping puts its con
 
 ## Channel transient slow on the extracted core
 
-With Magic's netlist of the core in the channel configuration, the channel transient at tt was still running after 9 minutes of CPU (about 1.5 minutes on the schematic), and the codes bench took about 90 s a run, which the 30 mismatch samples at three corners multiply. The cost was the device count, one PSP instance a finger. `layout/merge_fingers.py` writes the fingers back as the multi-finger devices that the generator drew (130 devices), with summed widths, junction areas and perimeters, and the channel configuration simulates that netlist (`make core-extracted`). Every capacitor that Magic extracted is kept. Note that the kit's PSP does not treat the two forms alike. An 8-finger switch shows 37.4 fF at its drain with ng=8 and 51.4 fF as eight single fingers with the same summed geometry, and with ng=1 at the summed width it shows 51.4 fF but a different drain current. The merged core gives 18.05 dB and -17.8 degrees at code 8 at tt, against 17.95 dB and -20.5 degrees for Magic's per-finger netlist, and both meet every step and phase row.
+With Magic's netlist of the core in the channel configuration, the channel transient at tt was still running after 9 minutes of CPU (about 1.5 minutes on the schematic), and the codes bench took about 90 s a run, which the 30 mismatch samples at three corners multiply. The cost was the device count, one PSP instance a finger. `layout/merge_fingers.py` writes the fingers back as the multi-finger devices that the generator drew (130 devices), with summed widths, junction areas and perimeters, and the channel configuration simulates that netlist (`make core-extracted`). Every capacitor that Magic extracted is kept. Note that the kit's PSP does not treat the two forms alike. An 8-finger switch shows 37.4 fF at its drain with ng=8 and 51.4 fF as eight single fingers with the same summed geometry, and with ng=1 at the summed width it shows 51.4 fF but a different drain current. The cause is given under "Merged and per-finger netlists differ at the drain". The merged core gives 18.05 dB and -17.8 degrees at code 8 at tt, against 17.95 dB and -20.5 degrees for Magic's per-finger netlist, and both meet every step and phase row.
 
 ## Core layout Metal1 spacing
 
@@ -119,3 +119,33 @@ The extracted sp and sn carried about 518 fF each and 63 fF between them, agains
 ## Start-up bench lost its tail probe on the extracted core
 
 The first CI run with the drawn core in the channel configuration failed startup at every corner with "RHS ... invalid". The bench read the tail current from the nets of cell 0, half A (xc0.xha.s1, s2 and tail), and the extracted core is flat, keeping only the net names of half B (xc0_xhb_s1 and so on). The startup and op benches now probe half B of cell 0, which carries the same tail current, and startup reads 49.7 to 50.3 uA at the three corners.
+
+## Merged and per-finger netlists differ at the drain
+
+An 80/1 switch of 8 fingers with its drain at 0.9 V at tt gave 57.2 fF of drain capacitance at 5 MHz as Magic's 8 single fingers, and 43.2 fF as one ng=8 device with their summed areas and perimeters, which is also what the kit's own multi-finger formula gives. The drawn device has four inner drain regions of 10 um by 0.38 um, so 15.2 um2 of drain area and 83.04 um of perimeter. Magic splits each shared region between its two fingers, and its per-finger values add up to exactly these figures, as the merged netlist and the kit's formula do (tests/test_merge_fingers.py checks the merge against the formula for this device). Both forms therefore carry the drawn diffusion, and PSP's junction capacitance is the same in both (13.6 fF in a run at Vgs 0.35 V). The difference is the gate-to-drain outer fringe. The kit's model card sets cfrw = 2e-16/ng, so an ng=8 device carries one eighth of the fringe per um of width that a single finger carries. At that bias the overlap and fringe term cgdol read 24.0 fF for the ng=8 device and 8 x 4.7 fF for the single fingers, the 14 fF between the forms. The merged netlist is the device that the kit's card describes for the generator's layout, and it is what the configurations simulate. The per-finger form would count the fringe of every finger in full.
+
+## make channel did not build the drawn core
+
+On a fresh clone `make setup channel` stopped after 19 s with "schematic of vga_core: there is no file build/layout/vga_core.spice". The channel target and the other simulating targets did not depend on the core's build, and CI passed only because it ran `make build` first. Every simulating target now depends on the netlists it reads (NETLISTS in the Makefile), and CI runs the README's main command on the clean checkout before anything else is built.
+
+## Magic stopped with HOME unset
+
+Run from make with HOME unset, Magic 8.3 stopped with a segmentation fault right after "Switching to BOX tool", and signoff's DRC and extraction with it. With HOME set to an empty folder it runs. The Makefile now sets HOME to build/home when it is empty, so every target that calls Magic or signoff runs with HOME unset.
+
+## HD3 short of the stretch row
+
+The hd3 stretch row read 48.7 dB at tt, 47.5 at slow_cold and 49.7 at fast_hot against 55 (CI run on commit ee64f22), and about 45 dB at ss, 1.14 V, 70 C. The split decks in benches/hd3_split (`make hd3-split`) separate it, each with the same single-bin DFT over ten periods.
+
+- The whole channel at tt gave 48.5 dB at the summing nodes at 0.446 Vpp and 48.7 dB at the outputs at 0.392 Vpp, so the buffer adds nothing.
+- The half-pairs and quads of the core, driven into a linear load (1 H to vocm on each summing node and 7 kOhm between them), gave 80.8 dB at 0.50 Vpp, so the transconductors are not the limit.
+- The load with the buffer, driven by ideal currents, gave about 49 dB at the same swing. With the fixed PMOS loads replaced by ideal sources it gave 62.5 dB.
+
+The fixed loads (720/1) sat 42 mV from the triode edge at the positive signal peak at tt (Vsd 0.297 V at rest and 0.111 V of swing a side), and their output conductance moving with Vsd set HD3. Junction capacitance was not it (ad = as = 0 changed nothing). A longer load (1440/2) gained 0.7 dB and wider loads (2, 3 and 4 times) 0.8 to 2.2 dB. Moving vocm 50 mV lower in the load deck gave 54.4 dB and 100 mV lower 59.0 dB.
+
+Attempt 1 moved vocm lower by resharing the ladder in the whole channel on the schematic core. 60 mV lower gave 52.7 dB at tt and 50.2 at slow_cold, 80 mV lower 49.4 and 45.1, and 100 mV lower 43.5 and 38.7, because the quad switches and the input devices then left saturation at the peak. fast_hot, the crossings, noise and power were not run, and it was not adopted.
+
+Attempt 2 halved the degeneration (rs l = 6 um), shortened the load resistor to 21 um and moved the ladder taps (XRL 66.9, 70.9, 33.2 and 69 um). It gave 53.0 dB at tt and 51.9 at slow_cold with the gain normalized to full scale, and the gain moved away from 18 dB. fast_hot, the crossings, noise and power were not run, and it was not adopted.
+
+Attempt 3 holds the tails' upper devices on from vdda, so they run as series switches with a few mV of drop, and lowers the tail tap by 150 mV (XRL1 88.9 um, XRL4 39 um). The tail device keeps 43 to 84 mV over Vdsat where it had 16 to 19 mV, and the 0.15 V that the cascode took goes up the stack. The load resistor halves went from 31.3 to 28 um to bring the top-code gain back to 18.07 dB at tt, and the core was not redrawn, because only its vbc pin is tied differently. With every tap 150 mV lower, the CI configuration (commit 5d0be92) gave 59.9 to 63.2 dB at the three corners, and channel_codes fell from 1.2 to 1.8 % to 0.19 to 0.37 %. But the output common mode fell to 0.32 V at slow_cold, and the buffer sink cascodes left saturation at the negative peak at slow_cold (-17 mV) and at ss, 1.14 V, 70 C (-33 mV). The start-up bench's windows for vcmi, vdrv and vocm no longer held, and the power bench stopped with "timestep too small" at vcmi at tt.
+
+In the version adopted, vocm is 50 mV higher again (XRL1 78.9 um, XRL2 80.9 um), so it sits 100 mV below where it was before the attempt. In `signoff sim` runs of the hd3 bench on the channel configuration, HD3 reads 59.0 dB at tt, 57.3 at slow_cold and 60.8 at fast_hot, 57.1 at ff, 1.14 V, 70 C and 58.2 at ss, 1.14 V, 70 C. The operating-point table gives the smallest margins at the peaks as 57 mV for the quad switches (13 mV before), 107 mV for the PMOS loads (13 mV before) and 7 mV for the buffer sink cascode at ss, 1.14 V, 70 C (87 mV before). vcmi moves from 0.60 to 0.78 V down to 0.44 to 0.61 V over the corners and crossings, and the output common mode from 0.44 to 0.64 V down to 0.36 to 0.55 V. The cost in noise, power and every row at the three corners is in the README's results from the CI run.
