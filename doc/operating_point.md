@@ -2,7 +2,7 @@ Written by benches/op_table.py through `make op-table`. Edit the script, not thi
 
 # Operating point
 
-The channel is held at code 8 with the static fixture of the benches: kit inverters drive the therm bits, the 1 kOhm differential source takes its common mode from vcmi, and vcmi and each output carry 2 pF. Each case is a plain ngspice operating point on the kit's corner library sections for the MOS devices and rppd. The capacitor corner stays typical because no capacitor carries DC current. Core nodes and devices are read in cell 0, half A, whose quad has its straight gates tied to vdrv. Quad B of the same cell is switched by its driver, which runs from vdrv.
+The channel is held at code 8 with the static fixture of the benches: kit inverters drive the therm bits, the 1 kOhm differential source takes its common mode from vcmi, and vcmi and each output carry 2 pF. Each case is a corner of a configuration that the script writes, run by `signoff sim` on the schematics of every block. The capacitor corner stays typical because no capacitor carries DC current, and the drawn core's extraction adds capacitance only. Core nodes and devices are read in cell 0, half A, whose quad has its straight gates tied to vdrv. Quad B of the same cell is switched by its driver, which runs from vdrv.
 
 | Case | Process | vdda | Temperature | rppd | Signoff corner |
 |---|---|---|---|---|---|
@@ -22,66 +22,66 @@ The channel is held at code 8 with the static fixture of the benches: kit invert
 
 ## Stack nodes
 
-Node voltages are in volts. The PMOS Vsd row is vdda less the summing-node common mode and its 0.11 V peak. The planned column gives slow_cold, fast_hot and ff at 1.14 V and 70 C from the headroom table of the architecture (reechogain architecture, Operating point and headroom).
+Node voltages are in volts. The PMOS Vsd row is vdda less the summing-node common mode and its 0.11 V peak. The planned column gives slow_cold, fast_hot and ff at 1.14 V and 70 C from the headroom table of the architecture (reechogain architecture, Operating point and headroom). That plan had a cascoded tail. The channel now holds the tail's upper device on as a switch and gives the 0.15 V it took to the PMOS loads, so the tail drain sits below the plan and the PMOS Vsd above it.
 
 | Node | Must hold | tt | tt-w | tt-b | sc-w | sc-b | fh-w | fh-b | fx-w | fx-b | sx-w | sx-b | sv-w | sv-b | Planned |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tail drain | 2 Vdsat + 50 mV | 0.344 | 0.344 | 0.344 | 0.320 | 0.321 | 0.369 | 0.368 | 0.331 | 0.331 | 0.323 | 0.324 | 0.358 | 0.358 | 0.25 / 0.25 / 0.25 |
-| input source | tail plus I_tail * Rs / 2 (80 mV) | 0.423 | 0.430 | 0.415 | 0.406 | 0.391 | 0.456 | 0.440 | 0.419 | 0.403 | 0.410 | 0.395 | 0.443 | 0.429 | 0.33 / 0.33 / 0.33 |
-| vcmi | input source plus Vgs | 0.694 | 0.703 | 0.686 | 0.738 | 0.722 | 0.658 | 0.640 | 0.618 | 0.600 | 0.695 | 0.678 | 0.779 | 0.763 | 0.77 / 0.64 / 0.64 |
-| input drain | source plus Vdsat plus 60 mV | 0.619 | 0.626 | 0.611 | 0.591 | 0.577 | 0.661 | 0.646 | 0.603 | 0.588 | 0.594 | 0.579 | 0.650 | 0.635 | 0.49 / 0.49 / 0.49 |
-| vdrv (on-gates) | input drain plus switch Vgs | 0.905 | 0.913 | 0.897 | 0.938 | 0.922 | 0.879 | 0.862 | 0.817 | 0.800 | 0.893 | 0.876 | 1.001 | 0.985 | 0.95 / 0.82 / 0.82 |
-| summing node CM (vocm) | vdrv - Vth_sw + 50 mV + 0.11 V | 0.903 | 0.903 | 0.903 | 0.857 | 0.857 | 0.949 | 0.949 | 0.858 | 0.858 | 0.857 | 0.857 | 0.948 | 0.948 | 0.71 / 0.71 / 0.71 |
-| PMOS Vsd at the positive peak | at least Vdsat_p (0.17 V) | 0.187 | 0.187 | 0.187 | 0.173 | 0.173 | 0.201 | 0.201 | 0.172 | 0.172 | 0.173 | 0.173 | 0.202 | 0.202 | 0.32 / 0.44 / 0.32 |
-| buffer output CM | sink Vds of 0.1 V at the negative peak | 0.539 | 0.539 | 0.539 | 0.441 | 0.442 | 0.644 | 0.644 | 0.559 | 0.559 | 0.475 | 0.475 | 0.526 | 0.526 | 0.22 / 0.36 / 0.36 |
+| tail drain | tail device Vdsat plus the switch drop | 0.191 | 0.190 | 0.191 | 0.175 | 0.176 | 0.208 | 0.208 | 0.188 | 0.188 | 0.181 | 0.182 | 0.195 | 0.196 | 0.25 / 0.25 / 0.25 |
+| input source | tail plus I_tail * Rs / 2 (80 mV) | 0.273 | 0.280 | 0.265 | 0.264 | 0.250 | 0.298 | 0.282 | 0.277 | 0.261 | 0.270 | 0.255 | 0.285 | 0.271 | 0.33 / 0.33 / 0.33 |
+| vcmi | input source plus Vgs | 0.530 | 0.538 | 0.521 | 0.584 | 0.567 | 0.485 | 0.467 | 0.462 | 0.444 | 0.539 | 0.522 | 0.607 | 0.590 | 0.77 / 0.64 / 0.64 |
+| input drain | source plus Vdsat plus 60 mV | 0.472 | 0.479 | 0.464 | 0.453 | 0.438 | 0.507 | 0.491 | 0.465 | 0.449 | 0.456 | 0.441 | 0.495 | 0.481 | 0.49 / 0.49 / 0.49 |
+| vdrv (on-gates) | input drain plus switch Vgs | 0.743 | 0.752 | 0.735 | 0.786 | 0.770 | 0.709 | 0.691 | 0.664 | 0.646 | 0.740 | 0.723 | 0.832 | 0.815 | 0.95 / 0.82 / 0.82 |
+| summing node CM (vocm) | vdrv - Vth_sw + 50 mV + 0.11 V | 0.803 | 0.803 | 0.803 | 0.762 | 0.762 | 0.844 | 0.844 | 0.763 | 0.763 | 0.763 | 0.763 | 0.843 | 0.843 | 0.71 / 0.71 / 0.71 |
+| PMOS Vsd at the positive peak | at least Vdsat_p (0.17 V) | 0.287 | 0.287 | 0.287 | 0.268 | 0.268 | 0.306 | 0.306 | 0.267 | 0.267 | 0.267 | 0.267 | 0.307 | 0.307 | 0.32 / 0.44 / 0.32 |
+| buffer output CM | sink Vds of 0.1 V at the negative peak | 0.451 | 0.451 | 0.451 | 0.358 | 0.358 | 0.551 | 0.551 | 0.476 | 0.476 | 0.392 | 0.392 | 0.433 | 0.433 | 0.22 / 0.36 / 0.36 |
 
-Over these cases vcmi spans 0.600 to 0.779 V and the output common mode spans 0.441 to 0.644 V.
+Over these cases vcmi spans 0.444 to 0.607 V and the output common mode spans 0.358 to 0.551 V.
 
 ## Levels and supply current
 
 | Level | tt | tt-w | tt-b | sc-w | sc-b | fh-w | fh-b | fx-w | fx-b | sx-w | sx-b | sv-w | sv-b |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vdda current (uA) | 1142.9 | 1139.5 | 1147.1 | 1131.7 | 1139.0 | 1148.1 | 1156.1 | 1141.1 | 1148.3 | 1132.6 | 1139.9 | 1139.0 | 1147.1 |
-| tail tap (V) | 0.346 | 0.346 | 0.346 | 0.327 | 0.327 | 0.365 | 0.365 | 0.330 | 0.330 | 0.328 | 0.328 | 0.363 | 0.363 |
-| drain level (V) | 0.633 | 0.640 | 0.625 | 0.609 | 0.594 | 0.672 | 0.656 | 0.615 | 0.599 | 0.612 | 0.596 | 0.666 | 0.651 |
-| vocm reference (V) | 0.906 | 0.906 | 0.906 | 0.860 | 0.860 | 0.952 | 0.952 | 0.861 | 0.861 | 0.860 | 0.860 | 0.951 | 0.951 |
-| vdrv (V) | 0.905 | 0.913 | 0.897 | 0.938 | 0.922 | 0.879 | 0.862 | 0.817 | 0.800 | 0.893 | 0.876 | 1.001 | 0.985 |
+| vdda current (uA) | 1175.9 | 1172.2 | 1180.3 | 1162.8 | 1171.0 | 1178.7 | 1186.8 | 1161.3 | 1168.5 | 1148.7 | 1156.2 | 1182.2 | 1191.1 |
+| tail tap (V) | 0.195 | 0.195 | 0.195 | 0.184 | 0.184 | 0.207 | 0.207 | 0.187 | 0.187 | 0.186 | 0.186 | 0.204 | 0.204 |
+| drain level (V) | 0.484 | 0.492 | 0.476 | 0.468 | 0.453 | 0.515 | 0.499 | 0.474 | 0.458 | 0.471 | 0.456 | 0.510 | 0.495 |
+| vocm reference (V) | 0.806 | 0.806 | 0.806 | 0.765 | 0.766 | 0.848 | 0.848 | 0.767 | 0.767 | 0.766 | 0.766 | 0.846 | 0.846 |
+| vdrv (V) | 0.743 | 0.752 | 0.735 | 0.786 | 0.770 | 0.709 | 0.691 | 0.664 | 0.646 | 0.740 | 0.723 | 0.832 | 0.815 |
 | vbn (V) | 0.224 | 0.224 | 0.224 | 0.282 | 0.282 | 0.156 | 0.156 | 0.156 | 0.156 | 0.233 | 0.233 | 0.282 | 0.282 |
 | vbc (V) | 0.370 | 0.370 | 0.370 | 0.423 | 0.423 | 0.313 | 0.313 | 0.312 | 0.312 | 0.399 | 0.399 | 0.423 | 0.423 |
 | vbp (V) | 0.755 | 0.755 | 0.755 | 0.638 | 0.638 | 0.885 | 0.885 | 0.766 | 0.766 | 0.669 | 0.669 | 0.757 | 0.757 |
-| vctl (V) | 0.764 | 0.764 | 0.764 | 0.640 | 0.640 | 0.904 | 0.904 | 0.780 | 0.781 | 0.677 | 0.677 | 0.763 | 0.763 |
+| vctl (V) | 0.749 | 0.749 | 0.749 | 0.627 | 0.627 | 0.890 | 0.890 | 0.773 | 0.773 | 0.672 | 0.672 | 0.743 | 0.742 |
 
 ## Saturation margins
 
-The margin is Vds - Vdsat in mV (Vsd - Vsdsat for PMOS), taken from the PSP103 operating-point outputs vds and vdss of the OSDI instance inside each kit subcircuit (for example @n.xdut.xload.xmfp.nsg13_lv_pmos[vdss]). Both are positive for an on PMOS. The model's vdss is larger than Vgs - Vth because it includes the few kT/q that a device needs to leave the linear region. At tt the fixed load (load XMFP) has Vgs - Vth = 91 mV and vdss = 144 mV, and the input device (halfpair XM1), near weak inversion, has 8 mV and 117 mV. The intrinsic gain confirms where vdss puts the edge. At tt the tail cascode (halfpair XMC) has a margin of 90 mV and gm/gds = 22.4, and the tail device (halfpair XMT) has 18 mV and gm/gds = 24.3.
+The margin is Vds - Vdsat in mV (Vsd - Vsdsat for PMOS), taken from the PSP103 operating-point outputs vds and vdss of the OSDI instance inside each kit subcircuit (for example @n.xdut.xload.xmfp.nsg13_lv_pmos[vdss]). Both are positive for an on PMOS. The model's vdss is larger than Vgs - Vth because it includes the few kT/q that a device needs to leave the linear region. At tt the fixed load (load XMFP) has Vgs - Vth = 91 mV and vdss = 144 mV, and the input device (halfpair XM1), near weak inversion, has 8 mV and 117 mV. The intrinsic gain confirms where vdss puts the edge. At tt the tail device (halfpair XMT) has a margin of 69 mV and gm/gds = 27.9. The tail's upper device (halfpair XMC) and its replica in the bias are held on from vdda and run as switches in the linear region, so their margins are negative by design (Vds 1 mV at tt) and the findings leave them out.
 
 Negative margins are in bold and margins under 30 mV in italics. A device more than 100 mV below threshold is shown as off.
 
 | Device | Group | tt | tt-w | tt-b | sc-w | sc-b | fh-w | fh-b | fx-w | fx-b | sx-w | sx-b | sv-w | sv-b |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| halfpair XM1 | input pair | 79 | 79 | 79 | 79 | 79 | 73 | 74 | 52 | 53 | 52 | 53 | 100 | 100 |
-| halfpair XM2 | input pair | 79 | 79 | 79 | 79 | 79 | 73 | 74 | 52 | 53 | 52 | 53 | 100 | 100 |
-| halfpair XMC | cascoded tail | 90 | 90 | 90 | 86 | 87 | 83 | 82 | 48 | 47 | 40 | 40 | 122 | 123 |
-| halfpair XMT | cascoded tail | _18_ | _18_ | _18_ | _17_ | _17_ | _18_ | _18_ | _16_ | _16_ | _17_ | _17_ | _19_ | _19_ |
-| quad A XMS1 | straight pair | 169 | 161 | 176 | 160 | 174 | 156 | 172 | 123 | 138 | 132 | 147 | 193 | 208 |
-| quad A XMS2 | straight pair | 169 | 161 | 176 | 160 | 174 | 156 | 172 | 123 | 138 | 132 | 147 | 193 | 208 |
-| quad B XMS1 | straight pair | 169 | 161 | 176 | 160 | 174 | 156 | 172 | 123 | 138 | 132 | 147 | 193 | 208 |
-| quad B XMS2 | straight pair | 169 | 161 | 176 | 160 | 174 | 156 | 172 | 123 | 138 | 132 | 147 | 193 | 208 |
-| load XMFP | fixed loads | 153 | 153 | 153 | 149 | 149 | 152 | 152 | 123 | 123 | 123 | 123 | 178 | 177 |
-| load XMFN | fixed loads | 153 | 153 | 153 | 149 | 149 | 152 | 152 | 123 | 123 | 123 | 123 | 178 | 177 |
-| load XMCP | controlled loads | 157 | 157 | 157 | 150 | 150 | 159 | 160 | 129 | 129 | 127 | 126 | 180 | 180 |
-| load XMCN | controlled loads | 157 | 157 | 157 | 150 | 150 | 159 | 160 | 129 | 129 | 127 | 126 | 180 | 180 |
-| load XMA1 | CMFB amplifier | 185 | 185 | 185 | 163 | 163 | 212 | 212 | 175 | 175 | 158 | 158 | 200 | 200 |
-| load XMA2 | CMFB amplifier | 110 | 110 | 110 | 84 | 84 | 139 | 140 | 97 | 97 | 70 | 70 | 126 | 126 |
-| load XMAT | CMFB amplifier | 321 | 318 | 324 | 246 | 252 | 388 | 394 | 310 | 316 | 236 | 242 | 324 | 330 |
-| load XMAP1 | CMFB amplifier | 248 | 248 | 248 | 318 | 319 | 156 | 156 | 154 | 155 | 248 | 248 | 320 | 320 |
-| load XMAP2 | CMFB amplifier | 321 | 321 | 321 | 396 | 396 | 226 | 226 | 230 | 230 | 334 | 334 | 392 | 392 |
-| buffer XMFP | followers | 530 | 530 | 530 | 580 | 579 | 468 | 468 | 432 | 432 | 519 | 519 | 615 | 615 |
-| buffer XMFN | followers | 530 | 530 | 530 | 580 | 579 | 468 | 468 | 432 | 432 | 519 | 519 | 615 | 615 |
-| buffer XMSP | sinks | 280 | 280 | 280 | 205 | 205 | 351 | 350 | 268 | 268 | 187 | 187 | 286 | 286 |
-| buffer XMSPT | sinks | _24_ | _24_ | _24_ | _22_ | _22_ | _28_ | _28_ | _24_ | _24_ | _23_ | _23_ | _25_ | _25_ |
-| buffer XMSN | sinks | 280 | 280 | 280 | 205 | 205 | 351 | 350 | 268 | 268 | 187 | 187 | 286 | 286 |
-| buffer XMSNT | sinks | _24_ | _24_ | _24_ | _22_ | _22_ | _28_ | _28_ | _24_ | _24_ | _23_ | _23_ | _25_ | _25_ |
+| halfpair XM1 | input pair | 82 | 81 | 82 | 82 | 82 | 76 | 77 | 55 | 55 | 55 | 55 | 103 | 103 |
+| halfpair XM2 | input pair | 82 | 81 | 82 | 82 | 82 | 76 | 77 | 55 | 55 | 55 | 55 | 103 | 103 |
+| halfpair XMC | tail | **-595** | **-595** | **-594** | **-510** | **-509** | **-687** | **-687** | **-615** | **-615** | **-555** | **-554** | **-578** | **-577** |
+| halfpair XMT | tail | 69 | 68 | 69 | 63 | 64 | 70 | 70 | 50 | 50 | 43 | 44 | 83 | 84 |
+| quad A XMS1 | straight pair | 215 | 208 | 223 | 203 | 218 | 206 | 222 | 167 | 183 | 176 | 191 | 242 | 257 |
+| quad A XMS2 | straight pair | 215 | 208 | 223 | 203 | 218 | 206 | 222 | 167 | 183 | 176 | 191 | 242 | 257 |
+| quad B XMS1 | straight pair | 215 | 208 | 223 | 203 | 218 | 206 | 222 | 167 | 183 | 176 | 191 | 242 | 257 |
+| quad B XMS2 | straight pair | 215 | 208 | 223 | 203 | 218 | 206 | 222 | 167 | 183 | 176 | 191 | 242 | 257 |
+| load XMFP | fixed loads | 253 | 253 | 253 | 244 | 244 | 257 | 257 | 218 | 218 | 217 | 217 | 283 | 283 |
+| load XMFN | fixed loads | 253 | 253 | 253 | 244 | 244 | 257 | 257 | 218 | 218 | 217 | 217 | 283 | 283 |
+| load XMCP | controlled loads | 250 | 250 | 250 | 239 | 238 | 259 | 259 | 221 | 221 | 218 | 218 | 276 | 275 |
+| load XMCN | controlled loads | 250 | 250 | 250 | 239 | 238 | 259 | 259 | 221 | 221 | 218 | 218 | 276 | 275 |
+| load XMA1 | CMFB amplifier | 275 | 275 | 275 | 249 | 248 | 306 | 306 | 260 | 260 | 242 | 242 | 295 | 295 |
+| load XMA2 | CMFB amplifier | 182 | 183 | 182 | 155 | 154 | 217 | 218 | 173 | 173 | 146 | 146 | 199 | 198 |
+| load XMAT | CMFB amplifier | 239 | 236 | 242 | 169 | 175 | 301 | 307 | 233 | 238 | 160 | 165 | 238 | 243 |
+| load XMAP1 | CMFB amplifier | 246 | 246 | 246 | 317 | 317 | 154 | 154 | 153 | 153 | 246 | 246 | 318 | 318 |
+| load XMAP2 | CMFB amplifier | 337 | 337 | 337 | 409 | 409 | 241 | 241 | 238 | 238 | 340 | 340 | 412 | 413 |
+| buffer XMFP | followers | 619 | 619 | 619 | 664 | 664 | 562 | 562 | 516 | 516 | 603 | 603 | 710 | 710 |
+| buffer XMFN | followers | 619 | 619 | 619 | 664 | 664 | 562 | 562 | 516 | 516 | 603 | 603 | 710 | 710 |
+| buffer XMSP | sinks | 194 | 194 | 194 | 123 | 123 | 260 | 260 | 188 | 188 | 107 | 107 | 195 | 195 |
+| buffer XMSPT | sinks | _21_ | _21_ | _21_ | _19_ | _19_ | _25_ | _25_ | _22_ | _22_ | _20_ | _20_ | _22_ | _22_ |
+| buffer XMSN | sinks | 194 | 194 | 194 | 123 | 123 | 260 | 260 | 188 | 188 | 107 | 107 | 195 | 195 |
+| buffer XMSNT | sinks | _21_ | _21_ | _21_ | _19_ | _19_ | _25_ | _25_ | _22_ | _22_ | _20_ | _20_ | _22_ | _22_ |
 | bias XMR0C | reference mirror | 312 | 312 | 312 | 455 | 455 | 141 | 141 | 144 | 144 | 319 | 319 | 452 | 452 |
 | bias XMR0 | reference mirror | _25_ | _25_ | _25_ | _29_ | _29_ | _21_ | _21_ | _20_ | _20_ | _28_ | _28_ | _29_ | _29_ |
 | bias XMRF | reference level shift | 829 | 829 | 829 | 720 | 720 | 941 | 941 | 820 | 820 | 739 | 739 | 841 | 841 |
@@ -91,21 +91,21 @@ Negative margins are in bold and margins under 30 mV in italics. A device more t
 | bias XMPD | load mirror master | 301 | 301 | 301 | 368 | 368 | 216 | 216 | 215 | 215 | 311 | 311 | 368 | 368 |
 | bias XMP0C | load mirror master | 491 | 491 | 491 | 396 | 396 | 587 | 587 | 470 | 470 | 375 | 375 | 513 | 513 |
 | bias XMP0 | load mirror master | _30_ | _30_ | _30_ | _27_ | _27_ | 34 | 34 | 30 | 30 | _29_ | _29_ | 31 | 31 |
-| bias XMAP | vcmi column | 362 | 353 | 370 | 268 | 284 | 443 | 461 | 363 | 381 | 285 | 302 | 347 | 363 |
-| bias XMA | vcmi column | 152 | 153 | 152 | 221 | 220 | 71 | 69 | 67 | 65 | 149 | 148 | 225 | 224 |
-| bias XMTAC | vcmi column | 92 | 92 | 92 | 93 | 93 | 80 | 80 | 46 | 46 | 44 | 45 | 127 | 127 |
-| bias XMTA | vcmi column | _18_ | _18_ | _18_ | _18_ | _18_ | _18_ | _18_ | _16_ | _16_ | _17_ | _17_ | _20_ | _20_ |
-| bias XMBP2 | drain level | 424 | 416 | 431 | 397 | 412 | 429 | 446 | 366 | 382 | 368 | 384 | 459 | 475 |
-| bias XMSC | drain level | 293 | 293 | 293 | 284 | 284 | 290 | 290 | 236 | 236 | 234 | 234 | 338 | 339 |
-| bias XMS | drain level | _25_ | _25_ | _25_ | _24_ | _24_ | _26_ | _26_ | _23_ | _23_ | _25_ | _25_ | _26_ | _26_ |
-| bias XMSW | vdrv buffer | 457 | 449 | 464 | 435 | 450 | 458 | 473 | 396 | 411 | 406 | 421 | 496 | 511 |
-| bias XMWC | vdrv buffer | 367 | 375 | 360 | 360 | 346 | 379 | 364 | 322 | 307 | 313 | 299 | 417 | 403 |
-| bias XMW | vdrv buffer | _27_ | _27_ | _27_ | _26_ | _26_ | _28_ | _28_ | _26_ | _26_ | _27_ | _27_ | _29_ | _28_ |
-| bias XMD1 | vdrv buffer | 307 | 300 | 314 | 265 | 278 | 335 | 349 | 268 | 282 | 239 | 253 | 331 | 345 |
-| bias XMD2 | vdrv buffer | 424 | 426 | 423 | 536 | 533 | 293 | 289 | 283 | 279 | 425 | 422 | 546 | 543 |
-| bias XMDT | vdrv buffer | 229 | 236 | 223 | 173 | 160 | 301 | 287 | 250 | 236 | 184 | 171 | 225 | 212 |
-| bias XMDP1 | vdrv buffer | 282 | 282 | 281 | 350 | 350 | 194 | 194 | 193 | 193 | 287 | 287 | 351 | 351 |
-| bias XMDP2 | vdrv buffer | 165 | 157 | 174 | 82 | 98 | 236 | 254 | 178 | 196 | 103 | 120 | 138 | 155 |
+| bias XMAP | vcmi column | 526 | 518 | 535 | 422 | 439 | 616 | 634 | 519 | 537 | 441 | 458 | 519 | 536 |
+| bias XMA | vcmi column | 138 | 138 | 137 | 208 | 206 | 55 | 53 | 52 | 50 | 135 | 133 | 210 | 209 |
+| bias XMTAC | vcmi column | **-591** | **-591** | **-591** | **-503** | **-503** | **-688** | **-688** | **-615** | **-615** | **-551** | **-551** | **-571** | **-571** |
+| bias XMTA | vcmi column | 73 | 73 | 73 | 72 | 73 | 69 | 69 | 49 | 49 | 48 | 48 | 92 | 92 |
+| bias XMBP2 | drain level | 572 | 565 | 580 | 538 | 553 | 586 | 602 | 507 | 523 | 509 | 524 | 616 | 631 |
+| bias XMSC | drain level | 147 | 147 | 147 | 146 | 146 | 138 | 137 | 99 | 99 | 97 | 98 | 185 | 185 |
+| bias XMS | drain level | _20_ | _20_ | _20_ | _20_ | _20_ | _21_ | _20_ | _18_ | _18_ | _19_ | _19_ | _22_ | _22_ |
+| bias XMSW | vdrv buffer | 601 | 594 | 609 | 571 | 586 | 609 | 625 | 532 | 548 | 542 | 557 | 648 | 663 |
+| bias XMWC | vdrv buffer | 227 | 235 | 220 | 228 | 214 | 232 | 216 | 190 | 175 | 182 | 168 | 270 | 255 |
+| bias XMW | vdrv buffer | _23_ | _23_ | _22_ | _22_ | _22_ | _24_ | _23_ | _22_ | _21_ | _23_ | _22_ | _24_ | _24_ |
+| bias XMD1 | vdrv buffer | 442 | 435 | 449 | 393 | 407 | 477 | 491 | 395 | 410 | 365 | 380 | 474 | 488 |
+| bias XMD2 | vdrv buffer | 391 | 393 | 389 | 504 | 501 | 257 | 253 | 250 | 246 | 392 | 388 | 512 | 508 |
+| bias XMDT | vdrv buffer | 103 | 109 | 96 | 54 | 41 | 167 | 153 | 130 | 116 | 66 | 53 | 91 | 78 |
+| bias XMDP1 | vdrv buffer | 278 | 278 | 278 | 346 | 346 | 191 | 190 | 190 | 189 | 283 | 283 | 347 | 347 |
+| bias XMDP2 | vdrv buffer | 329 | 320 | 337 | 236 | 253 | 408 | 426 | 333 | 351 | 258 | 275 | 310 | 327 |
 
 Off in every case and left out of the table: quad A XMX1, quad A XMX2, quad B XMX1, quad B XMX2, bias XMSU.
 
@@ -115,28 +115,21 @@ Each row takes the quiescent margin less the swing at full scale (0.11 V a side 
 
 | Check | Margin | tt | tt-w | tt-b | sc-w | sc-b | fh-w | fh-b | fx-w | fx-b | sx-w | sx-b | sv-w | sv-b |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tail device | Vds - Vdsat | _18_ | _18_ | _18_ | _17_ | _17_ | _18_ | _18_ | _16_ | _16_ | _17_ | _17_ | _19_ | _19_ |
-| tail cascode | Vds - Vdsat | 90 | 90 | 90 | 86 | 87 | 83 | 82 | 48 | 47 | 40 | 40 | 122 | 123 |
-| input device at the input peak | Vds - 12.5 mV - Vdsat | 66 | 66 | 67 | 66 | 67 | 61 | 61 | 40 | 40 | 40 | 40 | 87 | 88 |
-| quad A switch at the negative peak | Vds - 0.11 V - Vdsat | 59 | 51 | 66 | 50 | 64 | 46 | 62 | _13_ | _28_ | _22_ | 37 | 83 | 98 |
-| quad B switch at the negative peak | Vds - 0.11 V - Vdsat | 59 | 51 | 66 | 50 | 64 | 46 | 62 | _13_ | _28_ | _22_ | 37 | 83 | 98 |
-| fixed load at the positive peak | Vsd - 0.11 V - Vsdsat | 43 | 43 | 43 | 39 | 39 | 42 | 42 | _13_ | _13_ | _13_ | _13_ | 68 | 67 |
-| controlled load at the positive peak | Vsd - 0.11 V - Vsdsat | 47 | 47 | 47 | 40 | 40 | 49 | 50 | _19_ | _19_ | _17_ | _16_ | 70 | 70 |
-| buffer follower at the positive peak | Vds - 0.1 V - Vdsat | 430 | 430 | 430 | 480 | 479 | 368 | 368 | 332 | 332 | 419 | 419 | 515 | 515 |
-| buffer sink cascode at the negative peak | Vds - 0.1 V - Vdsat | 180 | 180 | 180 | 105 | 105 | 251 | 250 | 168 | 168 | 87 | 87 | 186 | 186 |
+| tail device | Vds - Vdsat | 69 | 68 | 69 | 63 | 64 | 70 | 70 | 50 | 50 | 43 | 44 | 83 | 84 |
+| input device at the input peak | Vds - 12.5 mV - Vdsat | 69 | 69 | 69 | 69 | 69 | 64 | 64 | 42 | 43 | 42 | 43 | 90 | 91 |
+| quad A switch at the negative peak | Vds - 0.11 V - Vdsat | 105 | 98 | 113 | 93 | 108 | 96 | 112 | 57 | 73 | 66 | 81 | 132 | 147 |
+| quad B switch at the negative peak | Vds - 0.11 V - Vdsat | 105 | 98 | 113 | 93 | 108 | 96 | 112 | 57 | 73 | 66 | 81 | 132 | 147 |
+| fixed load at the positive peak | Vsd - 0.11 V - Vsdsat | 143 | 143 | 143 | 134 | 134 | 147 | 147 | 108 | 108 | 107 | 107 | 173 | 173 |
+| controlled load at the positive peak | Vsd - 0.11 V - Vsdsat | 140 | 140 | 140 | 129 | 128 | 149 | 149 | 111 | 111 | 108 | 108 | 166 | 165 |
+| buffer follower at the positive peak | Vds - 0.1 V - Vdsat | 519 | 519 | 519 | 564 | 564 | 462 | 462 | 416 | 416 | 503 | 503 | 610 | 610 |
+| buffer sink cascode at the negative peak | Vds - 0.1 V - Vdsat | 94 | 94 | 94 | _23_ | _23_ | 160 | 160 | 88 | 88 | _7_ | _7_ | 95 | 95 |
 
 ## Findings
 
-- halfpair XMT (cascoded tail) ranges from 16 mV (fx-b) to 19 mV (sv-b). It is under 30 mV in every case.
-- buffer XMSPT and XMSNT (sinks) range from 22 mV (sc-w) to 28 mV (fh-w). They are under 30 mV in every case.
+- buffer XMSPT and XMSNT (sinks) range from 19 mV (sc-w) to 25 mV (fh-w). They are under 30 mV in every case.
 - bias XMR0 (reference mirror) ranges from 20 mV (fx-b) to 29 mV (sv-w). It is under 30 mV in every case.
 - bias XMRD (reference level shift) ranges from 19 mV (fx-b) to 171 mV (sv-w). It is under 30 mV at fh-w, fh-b, fx-w, fx-b.
 - bias XMP0 (load mirror master) ranges from 27 mV (sc-b) to 34 mV (fh-w). It is under 30 mV at tt, tt-w, tt-b, sc-w, sc-b, sx-w, sx-b.
-- bias XMTA (vcmi column) ranges from 16 mV (fx-b) to 20 mV (sv-b). It is under 30 mV in every case.
-- bias XMS (drain level) ranges from 23 mV (fx-b) to 26 mV (sv-b). It is under 30 mV in every case.
-- bias XMW (vdrv buffer) ranges from 26 mV (fx-b) to 29 mV (sv-w). It is under 30 mV in every case.
-- The tail device keeps under 30 mV in every case.
-- The quad A switch at the negative peak keeps under 30 mV at fx-w (13 mV), fx-b (28 mV), sx-w (22 mV).
-- The quad B switch at the negative peak keeps under 30 mV at fx-w (13 mV), fx-b (28 mV), sx-w (22 mV).
-- The fixed load at the positive peak keeps under 30 mV at fx-w (13 mV), fx-b (13 mV), sx-w (13 mV), sx-b (13 mV).
-- The controlled load at the positive peak keeps under 30 mV at fx-w (19 mV), fx-b (19 mV), sx-w (17 mV), sx-b (16 mV).
+- bias XMS (drain level) ranges from 18 mV (fx-b) to 22 mV (sv-b). It is under 30 mV in every case.
+- bias XMW (vdrv buffer) ranges from 21 mV (fx-b) to 24 mV (sv-w). It is under 30 mV in every case.
+- The buffer sink cascode at the negative peak keeps under 30 mV at sc-w (23 mV), sc-b (23 mV), sx-w (7 mV), sx-b (7 mV).
