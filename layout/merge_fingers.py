@@ -1,4 +1,4 @@
-"""Merge the parallel fingers of Magic's extracted core into one device each."""
+"""Merge the parallel fingers of a block that Magic extracted into one device each."""
 
 import argparse
 import re
