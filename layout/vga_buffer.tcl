@@ -17,28 +17,35 @@ set follower_offset 4.0
 
 # device rows (diffusion centres) and strap offsets
 set y_tail 7.0
-set y_cascode 21.5
-set y_follower 37.5
+set y_cascode 22.3
+set y_follower 39.6
 set strap_low -4.0
 set strap_high 4.0
 
 # horizontal tracks on Metal2
+# Each signal pair sits between vss tracks, with one more between its two tracks, so p and n
+# have the same neighbours.
 set track(vbn) 12.55
-set track(ns_p) 13.85
-set track(ns_n) 14.85
-set track(vbc) 27.05
-set track(outp) 28.35
-set track(shield) 29.65
-set track(outn) 30.95
-set track(vss) 32.25
-set track(gate) 44.05
+set track(guard_1) 13.45
+set track(ns_p) 14.35
+set track(guard_2) 15.25
+set track(ns_n) 16.15
+set track(guard_3) 17.05
+set track(vbc) 27.85
+set track(guard_4) 29.15
+set track(outp) 30.45
+set track(guard_5) 31.75
+set track(outn) 33.05
+set track(vss) 34.35
+set track(gate) 46.15
+set guards {guard_1 guard_2 guard_3 guard_4 guard_5 vss}
 
 # lanes on Metal3, as x offsets from the column centre, positive towards the axis
 set lane_ns -3.0
 set lane_out 3.0
 
 set bottom_tap 0.6
-set tap_top 42.7
+set tap_top 44.8
 
 # DRAWING PRIMITIVES
 proc um {value} { return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]] }
@@ -192,10 +199,10 @@ for {set j 0} {$j < [llength $order]} {incr j} {
     via via2 $x_out $track(out$side)
 }
 
-# Every track spans the active columns, so the p and n tracks of a pair match. The shield
+# Every track spans the active columns, so the p and n tracks of a pair match. The guard
 # between the outputs turns their coupling, which counts twice in the differential load, into
 # capacitance to vss.
-foreach name {vbn ns_p ns_n vbc outp shield outn vss} {
+foreach name [concat {vbn ns_p ns_n vbc outp outn} $guards] {
     hwire metal2 [expr {$x_first + 0.15}] [expr {$x_last - 0.15}] $track($name)
 }
 
@@ -217,6 +224,10 @@ hwire metal2 [expr {-$follower_offset}] $follower_offset [expr {$y_follower + $s
 # VSS TIES
 # Metal1 tabs beside each tap strip take the vias, so no via lands on a tap contact. The axis
 # strip gets a tab on each side to keep the halves mirrored.
+set tie_rows [list [expr {$y_tail + $strap_low}]]
+foreach name $guards {
+    lappend tie_rows $track($name)
+}
 for {set b 1} {$b < $columns} {incr b} {
     set xb [boundary $b]
     if {abs($xb) < 0.01} {
@@ -227,7 +238,7 @@ for {set b 1} {$b < $columns} {incr b} {
         set sides {-1}
     }
     foreach inward $sides {
-        foreach y [list [expr {$y_tail + $strap_low}] $track(shield) $track(vss)] {
+        foreach y $tie_rows {
             rect metal1 [expr {$xb + $inward * 0.15}] [expr {$y - 0.4}] [expr {$xb + $inward * 0.75}] [expr {$y + 0.4}]
             via via1 [expr {$xb + $inward * 0.45}] $y
         }
