@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 all: build
 
 # everything that the benches read, built from source
-build: seq core core-extracted
+build: seq core core-extracted load
 
 setup: $(VENV)/installed
 
@@ -25,6 +25,7 @@ include mk/sequencer.mk
 include mk/op.mk
 include mk/crossings.mk
 include mk/core.mk
+include mk/load.mk
 include mk/flow.mk
 include mk/beamform.mk
 include mk/datasheet.mk

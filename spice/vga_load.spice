@@ -20,9 +20,9 @@ XRLN cmsense sn vss rppd w=2u l=31.3u
 * CMFB AMPLIFIER
 * 1 uA per side. The inputs sit near 0.9 V, so the input devices are long (Vgs about 0.45 V)
 * and the mirror is wide (Vsg near threshold), which keeps both saturated at 1.14 V. With
-* 30 kOhm degeneration the gm is near 9 uS.
-XMA1 oa1 cmin oas1 vss sg13_lv_nmos w=1u l=4u
-XMA2 vctl vocm oas2 vss sg13_lv_nmos w=1u l=4u
+* 30 kOhm degeneration the gm is near 9 uS. Two fingers each, so the pair is drawn common-centroid.
+XMA1 oa1 cmin oas1 vss sg13_lv_nmos w=1u l=4u ng=2
+XMA2 vctl vocm oas2 vss sg13_lv_nmos w=1u l=4u ng=2
 XRA1 oas1 oatail vss rppd w=0.5u l=57u
 XRA2 oas2 oatail vss rppd w=0.5u l=57u
 XMAT oatail vbn vss vss sg13_lv_nmos w=8u l=2u
