@@ -14,9 +14,9 @@ set tail_l 2
 # CMFB mirror: 10/1
 set mirror_w 10
 set mirror_l 1
-# load resistor: two rppd halves of 2/31.3
+# load resistor: two rppd halves of 2/28
 set load_res_w 2
-set load_res_l 31.3
+set load_res_l 28
 # degeneration: rppd 0.5/57 a side
 set degen_res_w 0.5
 set degen_res_l 57
