@@ -1,6 +1,6 @@
 # Drawn load
 
-vga_load holds the PMOS loads of both summing nodes, the load resistor with its common-mode sense tap, the CMFB amplifier and its compensation. It is drawn by `layout/vga_load.tcl`, one Magic script that places the kit's device generators (sg13_lv_pmos, sg13_lv_nmos, rppd, cap_cmim) and wires them by hand (`make load`). The block is 188.8 um by 91.0 um (17,181 um2).
+vga_load holds the PMOS loads of both summing nodes, the load resistor with its common-mode sense tap, the CMFB amplifier and its compensation. It is drawn by `layout/vga_load.tcl`, one Magic script that places the kit's device generators (sg13_lv_pmos, sg13_lv_nmos, rppd, cap_cmim) and joins them with straight wires and via stacks (`make load`). The block is 188.8 um by 91.0 um (17,181 um2).
 
 ![vga_load](load_layout.png)
 
