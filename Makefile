@@ -20,7 +20,7 @@ all: build
 
 # everything that the benches read, built from source
 # Every target that simulates the channel depends on this, so it works on a fresh clone.
-NETLISTS := seq core-extracted buffer-extracted
+NETLISTS := seq core-extracted load-extracted buffer-extracted
 build: $(NETLISTS)
 
 setup: $(VENV)/installed
@@ -36,6 +36,7 @@ include mk/op.mk
 include mk/crossings.mk
 include mk/hd3split.mk
 include mk/core.mk
+include mk/load.mk
 include mk/buffer.mk
 include mk/flow.mk
 include mk/beamform.mk
