@@ -24,8 +24,8 @@ The stack from vss is a cascoded tail, the degeneration, the input device, the c
 | Port | Dir | Level | Function |
 |---|---|---|---|
 | inp, inn | in | within 30 mV of vcmi | differential input from a 1 kOhm differential source |
-| vcmi | out | 0.60 to 0.78 V over the corners and crossings | input common-mode reference for an on-chip preceding stage: gates only, at most 2 pF, no DC load |
-| outp, outn | out | common mode 0.44 to 0.64 V over the corners and crossings | buffered output into 2 pF per side, 0.4 Vpp differential full scale |
+| vcmi | out | 0.44 to 0.61 V over the corners and crossings | input common-mode reference for an on-chip preceding stage: gates only, at most 2 pF, no DC load |
+| outp, outn | out | common mode 0.36 to 0.55 V over the corners and crossings | buffered output into 2 pF per side, 0.4 Vpp differential full scale |
 | iref | in | 10 uA | reference current |
 | clk | in | 20 MHz | sequencer clock |
 | rst_n | in | | asynchronous reset to code 0, active low |
@@ -68,7 +68,11 @@ The rows gain_step_error_mismatch, phase_spread_mismatch and the two loop rows a
 
 The crossings (ff and ss at 1.14 V and 70 C, ss at 1.26 V and 0 C, each with the passives at the opposite corner, and fast_hot with the input common mode 30 mV below vcmi) are run once outside CI by `make crossings` and recorded in `doc/crossings.md`, figure by figure with its command, on the same netlists as CI (commit 0ade457 with the op bench's probes renamed). Every binding row is met there. Absolute gain is lower when hot at 1.14 V, where the channel's gain error against 20log10(N) reaches 0.83 dB at ss, 1.14 V, 70 C, and channel_gain, held at tt only, does not judge it.
 
-## Drawn core
+## Drawn blocks
+
+Three blocks are drawn, each by one Magic script on the kit's device generators: the core, the load with its CMFB, and the buffer. Each has its own configuration in `signoff/` with DRC, LVS, capacitance extraction and one row on that block alone, and the channel configuration simulates all three from their extractions with the fingers merged (`make build`). The bias, the drivers and the sequencer's kit buffers are simulated from their schematics.
+
+### Core
 
 vga_core is drawn by `layout/vga_core.tcl`, one Magic script on the kit's device generators (`make core`). Each cell is laid out as four columns A1 B1 B2 A2, so the A and B centroids of every cell coincide (`layout/vga_core_centroids.csv`, written by the script), and the cells sit centre-out in thermometer order with a dummy column at each end. Every quad's straight and crossed drains rise on Metal3 through both summing lines and land with one via on their own line. sn and sp run on Metal4 between three vss lines, one of them between the pair, under a vss Metal5 cover. The core is 918 um by 83 um.
 
@@ -77,6 +81,19 @@ vga_core is drawn by `layout/vga_core.tcl`, one Magic script on the kit's device
 `signoff/core.toml` holds the drawn core alone: DRC, LVS and capacitance extraction on the GDS, and core_gain_step_error at every corner on the merged netlist described below. A planted layout slip (`tests/faults/layout_crossed_drain.patch`, the second side of every half landing its crossed drain on sp) must fail LVS there.
 
 The channel configuration lists vga_core with its layout, so every row that names the core runs on its extraction. Magic writes each finger as a device of its own (1,496 of them), which made the channel transient take over nine minutes of CPU at tt and left several operating points at slow_cold to ngspice's slow transient fallback. `make core-extracted` takes signoff's own extraction and merges the fingers back into the 130 multi-finger devices that the generator drew, keeping every extracted capacitor, and the channel configuration simulates that netlist. Both forms carry the drawn diffusion, which equals the kit's own multi-finger formula (`tests/test_merge_fingers.py`), but the kit's model card scales the gate's outer fringe as 1/ng, so the merged core carries about 0.47 pF less at each summing node: at tt it gives 18.05 dB and -17.8 degrees at code 8, against 17.95 dB and -20.5 degrees on Magic's per-finger netlist (`signoff sim`, codes bench, commit 92a5b77). Both meet every step and phase row. The extracted summing lines carry 528 fF each, 301 fF of it to the vss shields and 20 fF between the two.
+
+
+### Load
+
+vga_load (`layout/vga_load.tcl`, `make load`) holds the PMOS loads of both summing nodes, the load resistor with its sense tap, the CMFB amplifier and its two MIM capacitors, in 188.8 um by 91.0 um. The fixed and controlled loads of both sides stand in four rows about the summing pair with every side's centroid on the pair's centre, the resistor halves mirror each other about the tap, and the CMFB inputs are placed A B B A. `signoff/load.toml` holds the row load_cmfb_stability on the extracted load, and the fault that swaps the CMFB inputs patches the layout and the schematic alike. `doc/load_layout.md` gives the floorplan and the extracted capacitance (113.4 fF of wiring on each summing node).
+
+![vga_load](doc/load_layout.png)
+
+### Buffer
+
+vga_buffer (`layout/vga_buffer.tcl`, `make buffer`) holds the two followers and their cascoded sinks in 270.7 um by 46.3 um. The sinks are split into columns p n n p | n p p n about the cell's axis, and every signal pair runs between vss guard tracks with one more between its own two tracks. `signoff/buffer.toml` holds the row buffer_phase_spread on the extracted buffer. `doc/buffer_layout.md` gives the floorplan and the extracted capacitance (75.6 fF of wiring on each output).
+
+![vga_buffer](doc/buffer_layout.png)
 
 ## Model
 
@@ -117,7 +134,7 @@ and the tests:
 
     make setup test
 
-`bash .ci/run` is what CI runs: it installs what it uses, builds the sequencer and the drawn core from source (`make build`), runs the tests (`make test`) and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`bash .ci/run` is what CI runs. It installs what it uses, runs the two commands above on the clean checkout, so the main job builds the sequencer and the three drawn blocks from source itself, and then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. With HOME unset it gives itself an empty one.
 
 ## Layout of the repository
 
@@ -125,7 +142,7 @@ and the tests:
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
 | rtl/, synth/ | the sequencer and its synthesis to sg13g2_stdcell |
-| layout/ | the Magic script of the drawn core, its centroid file and the finger merge |
+| layout/ | the Magic scripts of the drawn core, load and buffer, the core's centroid file and the finger merge |
 | flow/ | the sequencer's OpenROAD flow script, constraints and measurement |
 | benches/ | ngspice decks and their post scripts, the model's block decks, the sequencer's testbenches, the datasheet's sweeps |
 | python/reechogain/ | the sine fit, dwell measurement, model, gradient check, beamforming and flow report parsers |
