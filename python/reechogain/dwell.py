@@ -60,8 +60,8 @@ def _is_number(text: str) -> bool:
     return True
 
 
-def read_record(path) -> Record:
-    """Read the channel bench record: a header line of column names, then one row per time point."""
+def read_columns(path, columns) -> dict[str, np.ndarray]:
+    """The named columns of a record file: a header line of column names, then one row per time point."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such record")
@@ -80,7 +80,7 @@ def read_record(path) -> Record:
     names = [name.lower() for name in names]
     if any(_is_number(name) for name in names):
         raise ValueError(f"{path}: first line is not a header of column names")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise ValueError(f"{path}: missing column {', '.join(missing)}")
 
@@ -97,8 +97,14 @@ def read_record(path) -> Record:
         raise ValueError(f"{path}: short record: {len(rows)} rows")
 
     table = np.array(rows)
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+def read_record(path) -> Record:
+    """Read the channel bench record."""
+    columns = read_columns(path, COLUMNS)
     try:
-        return Record(**{name: table[:, names.index(name)] for name in COLUMNS})
+        return Record(**columns)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
 

@@ -13,8 +13,9 @@ CODES = range(0, CELLS + 1)
 ACTIVE_CODES = range(1, CELLS + 1)
 
 # Input offset sigma at the top code from the input_offset row (30 samples, extracted core, tt, CI run 0ade457).
-# Every source of offset is a fixed current on the summing nodes while the gain goes with N, so the
-# input-referred sigma scales as 8/N.
+# The offset sources are not fixed: a B half's offset current changes sign when its cell turns on, so the
+# output offset steps at every code change. Its variance is the same at every code while the gain goes
+# with N, so the input-referred sigma scales as 8/N.
 OFFSET_TOP_MV = 0.49
 
 BLOCK_FILES = {"cell": "cell.log", "load": "load.log", "buffer": "buffer.log", "wire": "wire.txt"}

@@ -40,7 +40,7 @@ def _as_samples(name: str, data) -> np.ndarray:
     return array
 
 
-def fit_sine(time, values, frequency: float) -> SineFit:
+def fit_sine(time, values, frequency: float, min_periods: float = MIN_PERIODS) -> SineFit:
     """Least-squares fit of offset + a cos + b sin at `frequency` on any time grid."""
     time = _as_samples("time", time)
     values = _as_samples("values", values)
@@ -52,8 +52,8 @@ def fit_sine(time, values, frequency: float) -> SineFit:
         raise ValueError("time must be strictly increasing")
 
     periods = (time[-1] - time[0]) * frequency
-    if periods < MIN_PERIODS:
-        raise ValueError(f"window holds {periods:.2f} periods, at least {MIN_PERIODS:g} are needed")
+    if periods < min_periods:
+        raise ValueError(f"window holds {periods:.2f} periods, at least {min_periods:g} are needed")
     if time.size < MIN_SAMPLES_PER_PERIOD * periods:
         raise ValueError(f"{time.size} samples over {periods:.2f} periods, "
                          f"at least {MIN_SAMPLES_PER_PERIOD:g} per period are needed")
