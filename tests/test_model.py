@@ -262,7 +262,7 @@ def test_deck_takes_blocks_from_the_netlist_first():
 
     assert ".subckt vga_halfpair" in schematic and ".subckt vga_quad" in schematic
     assert ".subckt vga_halfpair" not in drawn and ".subckt vga_quad" not in drawn
-    assert "XHS inp inn das dbs vbn vbc 0 vga_halfpair" in drawn
+    assert "XHS inp inn das dbs vbn vdda 0 vga_halfpair" in drawn
 
 
 def test_channel_deck_drops_a_drawn_core():
