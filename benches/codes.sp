@@ -9,31 +9,33 @@ let gains = vector(9)
 let phases = vector(9)
 
 * AC AT EACH CODE
+* One sweep a code gives the 5 MHz point and the bandwidth. ngspice spreads a decade sweep's points evenly
+* between its ends, so the ends lie a whole number of decades apart and the point at 5 MHz is exact.
 foreach n 0 1 2 3 4 5 6 7 8
   alterparam code = $n
   reset
-  ac lin 1 5meg 5meg
+  ac dec 10 50k 500meg
   let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let gdb = db(gain)
   let gph = cph(gain) * 180 / pi
-  echo "code_gain_db_$n = $&gdb"
-  echo "code_phase_deg_$n = $&gph"
-  set analysis = $curplot
-  setplot $results
-  let gains[$n] = {$analysis}.gdb
-  let phases[$n] = {$analysis}.gph
+  let gain_5meg = gdb[20]
+  let phase_5meg = gph[20]
+  echo "code_gain_db_$n = $&gain_5meg"
+  echo "code_phase_deg_$n = $&phase_5meg"
 
   * BANDWIDTH
-  * -3 dB against the gain at 100 kHz. Ten points a decade put it within 0.05 % of a sweep at 80.
+  * -3 dB against the gain at 50 kHz, within 0.02 % of a sweep at 160 points a decade
   if $n > 0
-    ac dec 10 100k 1g
-    let sweep_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-    let half_power_db = sweep_db[0] - 3
-    meas ac bandwidth_hz when sweep_db=half_power_db fall=1
+    let half_power_db = gdb[0] - 3
+    meas ac bandwidth_hz when gdb=half_power_db fall=1
     let bandwidth_mhz = bandwidth_hz / 1e6
     echo "bandwidth_mhz_$n = $&bandwidth_mhz"
-    setplot $results
   end
+
+  set analysis = $curplot
+  setplot $results
+  let gains[$n] = {$analysis}.gain_5meg
+  let phases[$n] = {$analysis}.phase_5meg
 end
 
 * STEP ERROR AND PHASE SPREAD
