@@ -6,7 +6,7 @@ reechogain code steps and overload recovery under a 5 MHz tone
 * STIMULUS TIMES
 * The burst's edges fall on zero crossings of the source, which come every 100 ns. A code step falls 10 ns
 * after one, where the output crosses zero at -18 degrees, so the stepped sine has no jump of its own.
-.param code_before=4 code_after=5 step_time=1.21u
+.param code_before=1 code_after=2 step_time=1.21u
 .param burst=1 burst_start=1.2u burst_end=1.7u
 .param vpeak=25m edge=1n stop_time=2.8u
 .csparam stop_time={stop_time}
@@ -24,11 +24,14 @@ Cvcmi vcmi 0 2p
 
 * DIFFERENTIAL SOURCE
 * 25 mV differential peak, 0.4 Vpp out at the top code, from 1 kOhm with its common mode at vcmi. The
-* envelope multiplies it by burst between burst_start and burst_end.
+* envelope multiplies it by burst between burst_start and burst_end. The AC sources give the small-signal
+* gain that the tone's own gain is compared with.
 Venvelope envelope 0 pwl(0 1 {burst_start} 1 {burst_start + edge} {burst} {burst_end} {burst} {burst_end + edge} 1)
 Ecm cm 0 vcmi 0 1
-Bsp sp0 cm v = v(envelope) * {vpeak / 2} * sin(2 * pi * 5meg * time)
-Bsn sn0 cm v = -v(envelope) * {vpeak / 2} * sin(2 * pi * 5meg * time)
+Bsp tone_p cm v = v(envelope) * {vpeak / 2} * sin(2 * pi * 5meg * time)
+Bsn tone_n cm v = -v(envelope) * {vpeak / 2} * sin(2 * pi * 5meg * time)
+Vsp sp0 tone_p dc 0 ac 0.5
+Vsn sn0 tone_n dc 0 ac -0.5
 Rsp sp0 inp 500
 Rsn sn0 inn 500
 
@@ -64,8 +67,22 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=16
 
+* SMALL-SIGNAL GAIN AT THE TWO STATIC CODES
+foreach n 1 8
+  alterparam code_before = $n
+  alterparam code_after = $n
+  reset
+  ac lin 1 5meg 5meg
+  let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let gain_db = db(gain)
+  let phase_deg = cph(gain) * 180 / pi
+  echo "ac_gain_db_$n = $&gain_db"
+  echo "ac_phase_deg_$n = $&phase_deg"
+end
+
 * CODE STEPS
-foreach step 4 7
+* out of the lowest code, the largest relative step, and into the top code
+foreach step 1 7
   let after = $step + 1
   alterparam code_before = $step
   alterparam code_after = $&after

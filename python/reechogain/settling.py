@@ -17,10 +17,9 @@ GUARD = 10e-9
 RESOLUTION = 1e-9  # between the starts of two sliding windows
 
 # SETTLING BANDS
-STEP_GAIN_BAND = 1e-3
-STEP_PHASE_BAND_DEG = 0.036  # 0.01 % of a period
-OVERLOAD_GAIN_BAND = 1e-2
-OVERLOAD_PHASE_BAND_DEG = 0.36  # 0.1 % of a period
+STEP_BAND = 1e-3  # of the output amplitude after the step
+OVERLOAD_GAIN_BAND = 1e-2  # of the gain before the burst
+OVERLOAD_PHASE_BAND = 1e-3  # of the phase before the burst
 
 
 # RECORD
@@ -84,20 +83,19 @@ def window_gain(record: StepRecord, first: float, last: float, frequency: float 
     return vout.phasor / vin.phasor
 
 
-def settling_time(record: StepRecord, event: float, reference: complex, gain_band: float, phase_band_deg: float,
-                  frequency: float = FREQUENCY, end: float | None = None, resolution: float = RESOLUTION) -> float:
+def settling_time(record: StepRecord, event: float, settled, frequency: float = FREQUENCY,
+                  end: float | None = None, resolution: float = RESOLUTION) -> float:
     """Time from `event` to the start of the first one-period window after which every window that ends by
-    `end` has its gain within gain_band of `reference` and its phase within phase_band_deg."""
+    `end` gives a gain that `settled` accepts."""
     period = 1 / frequency
     end = record.time[-1] if end is None else end
     count = int(math.floor((end - period - event) / resolution + 1e-9)) + 1
     if count < 1:
         raise ValueError(f"no whole period between {event * 1e6:.3f} us and {end * 1e6:.3f} us")
     starts = event + resolution * np.arange(count)
-    ratios = np.array([window_gain(record, start, start + period, frequency) for start in starts]) / reference
-    inside = (np.abs(np.abs(ratios) - 1) <= gain_band) & (np.abs(np.degrees(np.angle(ratios))) <= phase_band_deg)
+    inside = np.array([bool(settled(window_gain(record, start, start + period, frequency))) for start in starts])
     if not inside[-1]:
-        raise ValueError(f"gain and phase are not back within the band by {end * 1e6:.3f} us")
+        raise ValueError(f"the gain is not back within its band by {end * 1e6:.3f} us")
     outside = np.flatnonzero(~inside)
     return 0.0 if outside.size == 0 else float(starts[outside[-1] + 1] - event)
 
@@ -179,19 +177,14 @@ class CodeStep:
     settle: float  # s
     glitch: float  # V, peak deviation from the stepped sine
 
-    @property
-    def step_error_db(self) -> float:
-        """Settled gain step against 20log10(after/before)."""
-        return abs(20 * math.log10(abs(self.gain_after) / abs(self.gain_before))
-                   - 20 * math.log10(self.after / self.before))
 
+def measure_code_step(record: StepRecord, frequency: float = FREQUENCY, band: float = STEP_BAND) -> CodeStep:
+    """Static gains either side of the single code change, the glitch, and the settling time.
 
-def measure_code_step(record: StepRecord, frequency: float = FREQUENCY, gain_band: float = STEP_GAIN_BAND,
-                      phase_band_deg: float = STEP_PHASE_BAND_DEG) -> CodeStep:
-    """Static gains either side of the single code change, the settling time to them and the glitch.
-
-    The static gain after the change is fitted over the last periods of the record, so the record must have
-    settled before they begin."""
+    The output is compared with the stepped periodic waveform of the two static fits, switched at the code
+    change. The step has settled once the difference stays within `band` of the output amplitude after it.
+    The static fit after the change takes the last periods of the record, so the record must have settled
+    before they begin."""
     period = 1 / frequency
     change, before, after = code_change(record)
     before_window = (change - GUARD - REFERENCE_PERIODS * period, change - GUARD)
@@ -202,18 +195,56 @@ def measure_code_step(record: StepRecord, frequency: float = FREQUENCY, gain_ban
 
     gain_before = window_gain(record, *before_window, frequency)
     gain_after = window_gain(record, *after_window, frequency)
-    settle = settling_time(record, change, gain_after, gain_band, phase_band_deg, frequency)
-    if change + settle > after_window[0]:
-        raise ValueError(f"the code step settles {settle * 1e9:.0f} ns after the change, inside the static fit")
 
-    # stepped sine from the two static fits, switched at the code change
+    # stepped sine from the two static fits
     span = _window(record, before_window[0], record.time[-1])
     time = record.time[span]
-    ideal = np.where(time < change,
-                     evaluate_periodic(fit_periodic(record, *before_window, frequency), time, frequency),
-                     evaluate_periodic(fit_periodic(record, *after_window, frequency), time, frequency))
-    glitch = float(np.max(np.abs(record.vout[span] - ideal)))
+    fit_before = fit_periodic(record, *before_window, frequency)
+    fit_after = fit_periodic(record, *after_window, frequency)
+    ideal = np.where(time < change, evaluate_periodic(fit_before, time, frequency),
+                     evaluate_periodic(fit_after, time, frequency))
+    deviation = np.abs(record.vout[span] - ideal)
+    glitch = float(np.max(deviation))
+
+    # settling to the waveform after the step
+    amplitude = math.hypot(fit_after[1], fit_after[2])
+    if amplitude == 0:
+        raise ValueError("no output after the code change")
+    outside = np.flatnonzero((time >= change) & (deviation > band * amplitude))
+    if outside.size == 0:
+        settle = 0.0
+    else:
+        last = int(outside[-1])
+        if last + 1 >= time.size or time[last + 1] > after_window[0]:
+            raise ValueError(f"the output leaves its band at {time[last] * 1e6:.3f} us, inside the static fit")
+        settle = float(time[last + 1] - change)
     return CodeStep(before, after, change, gain_before, gain_after, settle, glitch)
+
+
+def tone_vector_error_pct(steps: list[CodeStep], top_code: int = 8) -> tuple[float, int]:
+    """Worst static tone gain of the steps against code/top_code of the top code's, in percent, and its code.
+
+    Either side of every step counts, so the figure is the channel bench's vector error without the ramp."""
+    gains: dict[int, list[complex]] = {}
+    for step in steps:
+        gains.setdefault(step.before, []).append(step.gain_before)
+        gains.setdefault(step.after, []).append(step.gain_after)
+    if top_code not in gains:
+        raise ValueError(f"no step reaches code {top_code}")
+    if len(gains) < 2:
+        raise ValueError(f"every step is at code {top_code}")
+    top = np.mean(gains[top_code])
+
+    worst = None
+    for code, values in sorted(gains.items()):
+        if code == top_code:
+            continue
+        share = code / top_code
+        for gain in values:
+            error = 100 * abs(gain / top - share) / share
+            if worst is None or error > worst[0]:
+                worst = (float(error), code)
+    return worst
 
 
 # OVERLOAD
@@ -229,12 +260,22 @@ class Overload:
 
 
 def measure_overload(record: StepRecord, frequency: float = FREQUENCY, gain_band: float = OVERLOAD_GAIN_BAND,
-                     phase_band_deg: float = OVERLOAD_PHASE_BAND_DEG) -> Overload:
+                     phase_band: float = OVERLOAD_PHASE_BAND) -> Overload:
+    """Recovery after the single input burst, to the gain and phase before it, and the output common mode's
+    largest excursion from the burst on."""
     period = 1 / frequency
     start, end = burst_span(record)
     reference = (start - GUARD - REFERENCE_PERIODS * period, start - GUARD)
     gain_before = window_gain(record, *reference, frequency)
-    recovery = settling_time(record, end, gain_before, gain_band, phase_band_deg, frequency)
+    phase_before = np.angle(gain_before)
+    if phase_before == 0:
+        raise ValueError("the phase before the burst is zero, so a band relative to it is empty")
+
+    def recovered(gain):
+        phase_error = abs(np.angle(gain / gain_before))
+        return abs(abs(gain) / abs(gain_before) - 1) <= gain_band and phase_error <= phase_band * abs(phase_before)
+
+    recovery = settling_time(record, end, recovered, frequency)
 
     window = _window(record, *reference)
     time, vcm = record.time[window], record.vcm[window]
