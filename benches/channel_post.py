@@ -8,7 +8,7 @@ from pathlib import Path
 # be installed, so the source tree is put on the path first.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from reechogain.dwell import (FREQUENCY, describe, gain_error_db, measure_dwells,  # noqa: E402
+from reechogain.dwell import (FREQUENCY, describe, fit_floor_pct, gain_error_db, measure_dwells,  # noqa: E402
                               ramp_dwells, read_record, restart_dwell, vector_error_pct)
 
 
@@ -69,11 +69,13 @@ def main():
     # Everything is worked out before the first line is printed, so that a
     # failure never leaves part of the figures behind.
     try:
-        dwells = measure_dwells(read_record(record_path(arguments.record)), frequency=arguments.frequency)
+        record = read_record(record_path(arguments.record))
+        dwells = measure_dwells(record, frequency=arguments.frequency)
         ramp = ramp_dwells(dwells)
         restart = restart_dwell(dwells)
         gain = gain_error_db(dwells)
         vector = vector_error_pct(dwells)
+        floor = fit_floor_pct(record, frequency=arguments.frequency)
         lines, rows = [], []
         for dwell in dwells:
             if dwell is restart:
@@ -91,13 +93,14 @@ def main():
         return 1
 
     if arguments.note:
-        write_note(arguments, rows, [("gain_error_db", gain), ("vector_error_pct", vector)])
+        write_note(arguments, rows, [("gain_error_db", gain), ("vector_error_pct", vector), ("fit_floor_pct", floor)])
 
     lines.append(f"# worst gain error: {describe(gain.dwell)}")
     lines.append(f"# worst vector error: {describe(vector.dwell)}")
     print("\n".join(lines))
     print(f"gain_error_db = {gain.value:.4f}")
     print(f"vector_error_pct = {vector.value:.4f}")
+    print(f"fit_floor_pct = {floor.value:.6f}")
     return 0
 
 

@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from reechogain.dwell import (COLUMNS, Record, gain_error_db, measure_dwells, ramp_dwells, read_record,
-                              restart_dwell, split_dwells, vector_error_pct)
+from reechogain.dwell import (COLUMNS, Record, fit_floor_pct, gain_error_db, linear_record, measure_dwells,
+                              pole_for_phase, ramp_dwells, read_record, restart_dwell, split_dwells,
+                              vector_error_pct)
+from reechogain.sinefit import fit_sine
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -25,7 +27,7 @@ def ideal_gains():
     return {code: complex(code) for code in range(1, 9)}
 
 
-def build_record(gains, restart_gain=None, ramp=range(1, 9), restart=True, stop=None, seed=3):
+def build_record(gains, restart_gain=None, ramp=range(1, 9), restart=True, stop=None, seed=3, max_step=6e-9):
     """Bench sequence with the given gain per code, on an uneven time grid."""
     segments = [(0, 0.3e-6)] + [(code, 1e-6) for code in ramp]
     if restart:
@@ -34,7 +36,7 @@ def build_record(gains, restart_gain=None, ramp=range(1, 9), restart=True, stop=
     bounds = np.cumsum([0.0] + [length for _, length in segments])
     end = bounds[-1] if stop is None else stop
 
-    steps = np.random.default_rng(seed).uniform(0.5e-9, 6e-9, int(end / 0.5e-9))
+    steps = np.random.default_rng(seed).uniform(0.5e-9, max_step, int(end / 0.5e-9))
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = time[time <= end]
 
@@ -244,6 +246,77 @@ def test_code_out_of_range():
         Record(time=record.time, vin=record.vin, vout=record.vout, code=record.code * 2)
 
 
+# LINEAR REFERENCE
+
+def uneven_time(end, seed=5):
+    steps = np.random.default_rng(seed).uniform(0.2e-9, 2e-9, int(end / 0.2e-9))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= end]
+
+
+def test_linear_record_step_response():
+    time = uneven_time(200e-9)
+    code = np.where(time < 50e-9, 1.0, 2.0)
+    record = Record(time=time, vin=np.ones_like(time), vout=np.zeros_like(time), code=code)
+    pole = 10e6
+    tau = 1 / (2 * math.pi * pole)
+
+    output = linear_record(record, pole).vout
+
+    # The drive ramps between the two samples around the step, so the step is taken at their middle.
+    start = np.flatnonzero(time >= 50e-9)[0]
+    middle = (time[start - 1] + time[start]) / 2
+    later = np.flatnonzero(time >= middle + tau)[0]
+    assert output[start - 1] == pytest.approx(1.0, abs=1e-9)
+    assert output[later] == pytest.approx(2 - math.exp(-(time[later] - middle) / tau), abs=1e-3)
+    assert output[-1] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_linear_record_gain_and_phase():
+    time = uneven_time(2e-6)
+    vin = INPUT * np.cos(2 * np.pi * FREQUENCY * time)
+    record = Record(time=time, vin=vin, vout=np.zeros_like(time), code=np.full_like(time, 8.0))
+
+    output = linear_record(record, 10e6).vout
+
+    settled = time >= 1e-6
+    fit = fit_sine(time[settled], output[settled], FREQUENCY)
+    assert fit.amplitude / INPUT == pytest.approx(8 / math.sqrt(1.25), rel=1e-3)
+    assert fit.phase_deg == pytest.approx(-math.degrees(math.atan(0.5)), abs=0.01)
+
+
+@pytest.mark.parametrize("phase, pole", [(-45.0, 5e6), (-math.degrees(math.atan(0.5)), 10e6)])
+def test_pole_for_phase(phase, pole):
+    assert pole_for_phase(phase) == pytest.approx(pole, rel=1e-9)
+
+
+@pytest.mark.parametrize("phase", [0.0, 10.0, -90.0, -120.0, float("nan")])
+def test_pole_for_phase_rejects(phase):
+    with pytest.raises(ValueError, match="single pole"):
+        pole_for_phase(phase)
+
+
+@pytest.mark.parametrize("pole", [0.0, -1e6, float("inf")])
+def test_linear_record_rejects_pole(pole):
+    with pytest.raises(ValueError, match="pole"):
+        linear_record(build_record(ideal_gains()), pole)
+
+
+def test_fit_floor_ignores_the_output():
+    lagging = {code: code * cmath.exp(-1j * math.radians(17.0)) for code in range(1, 9)}
+    clean = fit_floor_pct(build_record(lagging, max_step=1e-9))
+    compressed = fit_floor_pct(build_record(with_error_db(lagging, 8, -0.04), max_step=1e-9))
+
+    assert clean.value < 1e-3
+    assert compressed.value == pytest.approx(clean.value, abs=1e-4)
+
+
+def test_fit_floor_needs_a_lagging_top_dwell():
+    leading = {code: code * cmath.exp(1j * math.radians(5.0)) for code in range(1, 9)}
+    with pytest.raises(ValueError, match="single pole"):
+        fit_floor_pct(build_record(leading))
+
+
 # BENCH SCRIPTS
 
 def run_post(*arguments, signoff_dir=None):
@@ -266,9 +339,10 @@ def test_post_prints_figures(tmp_path):
 
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert [name for name, _ in found] == ["gain_error_db", "vector_error_pct"]
+    assert [name for name, _ in found] == ["gain_error_db", "vector_error_pct", "fit_floor_pct"]
     assert float(found[0][1]) == pytest.approx(0.3, abs=1e-3)
     assert float(found[1][1]) == pytest.approx(100 * (1 - 10 ** (-0.3 / 20)), abs=2e-3)
+    assert float(found[2][1]) < 1e-3
     assert "# ramp code 6: 15.26 dB" in result.stdout
     assert "# restart code 8: 18.23 dB" in result.stdout
 
@@ -279,7 +353,7 @@ def test_post_takes_path(tmp_path):
     result = run_post(str(path), signoff_dir=tmp_path / "elsewhere")
 
     assert result.returncode == 0, result.stderr
-    assert len(figures(result.stdout)) == 2
+    assert len(figures(result.stdout)) == 3
 
 
 @pytest.mark.parametrize("setup", ["no folder", "no record", "garbled", "no restart"])

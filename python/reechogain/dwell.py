@@ -240,6 +240,42 @@ def restart_dwell(dwells: list[Dwell]) -> Dwell:
     return dwells[restart]
 
 
+# LINEAR REFERENCE
+
+def pole_for_phase(phase_deg: float, frequency: float = FREQUENCY) -> float:
+    """The single pole that lags by -phase_deg at `frequency`."""
+    if not (math.isfinite(phase_deg) and -90 < phase_deg < 0):
+        raise ValueError(f"a single pole cannot give a phase of {phase_deg} deg")
+    return frequency / math.tan(math.radians(-phase_deg))
+
+
+def linear_record(record: Record, pole: float) -> Record:
+    """The record of a linear circuit on the same time grid and input: a gain equal to the code, then one pole.
+
+    The pole's output is solved exactly for an input that is linear between time points."""
+    if not (math.isfinite(pole) and pole > 0):
+        raise ValueError(f"pole must be positive and finite, got {pole}")
+    tau = 1 / (2 * math.pi * pole)
+    drive = record.code * record.vin
+    steps = np.diff(record.time)
+    decay = np.exp(-steps / tau)
+    ramp = 1 - tau * (1 - decay) / steps
+
+    output = np.empty_like(drive)
+    output[0] = drive[0]
+    for index in range(steps.size):
+        output[index + 1] = (decay[index] * output[index] + (1 - decay[index]) * drive[index]
+                             + ramp[index] * (drive[index + 1] - drive[index]))
+    return replace(record, vout=output)
+
+
+def fit_floor_pct(record: Record, frequency: float = FREQUENCY) -> Worst:
+    """vector_error_pct of the linear reference whose pole gives the top ramp dwell's phase."""
+    top = ramp_dwells(measure_dwells(record, frequency))[-1]
+    reference = linear_record(record, pole_for_phase(top.phase_deg, frequency))
+    return vector_error_pct(measure_dwells(reference, frequency))
+
+
 # FIGURES
 
 def gain_error_db(dwells: list[Dwell]) -> Worst:
