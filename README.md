@@ -94,7 +94,7 @@ The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL thro
 
 ## Datasheet
 
-[doc/datasheet.md](doc/datasheet.md) is the channel's datasheet. Its curves come from sweep decks under `benches/curves/`, run by `make curves` through their own configuration (`doc/curves/curves.toml`, which includes the channel's, so the sweeps simulate the same cells and models as CI without being rows of it). `make electrical-table` writes `doc/electrical_table.md` from the last whole `signoff run` in `build/signoff/reechogain`.
+[doc/datasheet.md](doc/datasheet.md) is the channel's datasheet. Its curves come from sweep decks under `benches/curves/`, run by `make curves` through their own configuration (`doc/curves/curves.toml`, which includes the channel's, so the sweeps simulate the same cells and models as CI without being rows of it). `make electrical-table` writes `doc/electrical_table.md` from the last whole `signoff run` in `build/signoff/reechogain`. The datasheet's sections on mismatch, bandwidth, code changes, the ramp's vector error and overload recovery each name the `signoff sim` command that made them. The steps bench (`benches/steps.sp`) gives the settling, glitch, tone compression and overload figures, and the row code_step_settling holds its settling time to the 300 ns that the channel bench's dwell fit leaves after a code change.
 
 ## Notes
 

@@ -67,7 +67,6 @@ The figures below come from one whole run of `signoff run signoff/reechogain.tom
 | gain step error, 30 mismatch samples | at most 0.2 dB | 0.102 dB | tt | extracted core |
 | phase spread across codes 1 to 8, 5 MHz | at most 1.0 deg (0.3 deg stretch) | 0.0016 deg | fast_hot | extracted core |
 | phase at 5 MHz | | -17.3 to -18.3 deg | all | extracted core |
-| mute depth, code 0 against code 8 | | below -140 dB | all | extracted core |
 | supply current change across codes | at most 1 % | 0.0073 % | fast_hot | extracted core |
 | input offset, top code, sigma | at most 3 mV | 0.49 mV | tt | extracted core, 30 samples |
 | gain mismatch, top code, sigma | at most 0.1 dB | 0.038 dB | tt | extracted core, 30 samples |
@@ -84,6 +83,94 @@ The figures below come from one whole run of `signoff run signoff/reechogain.tom
 | route and antenna violations | 0 | 0 | | routed sequencer |
 
 The full table of every row, with its limit, worst figure, corner and netlist, is generated from the same run in [electrical_table.md](electrical_table.md).
+
+The sections below, from mismatch to overload, come from `signoff sim` runs on the circuit of commit 8138794, each named with its section. Like the table, they simulate the drawn core from its extraction and every other block from its schematic with estimated wire loads.
+
+## Mismatch
+
+Each figure is over 30 fixed-seed mismatch samples at each corner, from
+
+    signoff sim signoff/reechogain.toml codes offset gain_match --corner CORNER -j 2 --samples 30
+
+CI draws the same samples for the rows named in the table.
+
+| Parameter | Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| gain step error, worst sample | gain_step_error_mismatch | at most 0.2 dB | 0.104 dB | 0.108 dB | 0.099 dB |
+| phase spread across codes 1 to 8, worst sample | phase_spread_mismatch | at most 1.0 deg | 0.0113 deg | 0.0117 deg | 0.0131 deg |
+| input offset at the top code, sigma | input_offset, input_offset_extremes | at most 3 mV | 0.504 mV | 0.525 mV | 0.492 mV |
+| gain at the top code, sigma | gain_mismatch, gain_mismatch_extremes | at most 0.1 dB | 0.0253 dB | 0.0262 dB | 0.0261 dB |
+| mute depth, code 0 against code 8, worst sample | | | -56.2 dB | -55.7 dB | -56.8 dB |
+| mute depth, sigma of the dB figure | | | 10.6 dB | 10.3 dB | 10.3 dB |
+| output offset step at a code change, sigma | | | 1.07 mV | 1.15 mV | 0.97 mV |
+| output offset step, largest sample | | | 2.33 mV | 2.51 mV | 2.10 mV |
+
+Code 0 cancels every B half against the A half of its own cell, so the mute depth is set by how well the halves match. The nominal circuit mutes to -147 dB at tt and -139 dB at fast_hot. With mismatch the sum of eight A - B differences remains, and the best samples reach -92 to -98 dB while the worst stay near -56 dB at every corner.
+
+A B half's offset current reverses at the summing nodes when its cell turns on or off, so the differential output steps at every code change by twice that half's share of the output offset. The offset bench measures the step from code 7 to code 8 at zero input. Every B half is drawn alike, so the same sigma holds at every step. Referred to the input at the top code, the step's sigma is 0.13 mV at tt. The variance of the output offset is the same at every code, so the input-referred sigma at code N is the top code's figure times 8/N.
+
+## Bandwidth
+
+The -3 dB bandwidth is taken against the gain at 50 kHz from the codes bench's AC sweep at each code. These are the nominal runs that the mismatch command above prints first.
+
+| Corner | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Code 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz |
+| slow_cold | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz |
+| fast_hot | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz |
+
+The summing nodes carry the same devices at every code, so the bandwidth moves by less than 0.01 MHz from code to code.
+
+## Code changes
+
+The steps bench drives the 0.4 Vpp full-scale tone (25 mV differential peak at 5 MHz from 1 kOhm) and changes the code once, through the kit inverters and the drivers, 10 ns after a zero crossing of the source, where the output crosses zero. The glitch is the largest difference between the output and the stepped sine of the two static fits. The step has settled once that difference stays within 0.1 % of the new output amplitude. The channel bench fits each dwell from 300 ns after its code change, so the row code_step_settling holds the settling to 300 ns. The figures are from the nominal circuit:
+
+    signoff sim signoff/reechogain.toml steps --corner CORNER -j 1
+
+| Parameter | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| settling, code 1 to 2 | at most 300 ns | 38.5 ns | 36.4 ns | 47.4 ns |
+| settling, code 7 to 8 | at most 300 ns | 27.6 ns | 23.5 ns | 40.5 ns |
+| glitch, code 1 to 2, differential peak | | 0.95 mV | 0.98 mV | 1.01 mV |
+| glitch, code 7 to 8, differential peak | | 0.93 mV | 0.98 mV | 0.94 mV |
+
+The glitch is about the same at both steps, although the output is four times larger at the second, so it comes from the switching cell's own charge and not from the signal.
+
+## Vector error through the ramp
+
+The channel_codes row compares every dwell of the channel ramp with N/8 of the top-code dwell. It reads 0.29 to 0.53 % at the corners, although AC at the static codes meets 20log10(N/8) within 0.0004 dB. We split it with the steps bench above and the channel bench:
+
+    signoff sim signoff/reechogain.toml channel --corner CORNER -j 1
+
+The channel bench's post script also fits a linear reference on the record's own time grid. That reference takes the record's input through a gain equal to the code and one pole that gives the top dwell's phase, so it has the same dwells and edges and no compression.
+
+| Contribution | tt | slow_cold | fast_hot | Figure |
+|---|---|---|---|---|
+| channel_codes, worst dwell (code 1) | 0.408 % | 0.533 % | 0.291 % | channel.vector_error_pct |
+| fit on the linear reference with the same dwells | 0.00006 % | 0.00007 % | 0.0015 % | channel.fit_floor_pct |
+| tone gain below the small-signal gain, code 8 | 0.452 % | 0.568 % | 0.350 % | steps.compression_pct_8 |
+| tone gain below the small-signal gain, code 1 | 0.049 % | 0.043 % | 0.057 % | steps.compression_pct_1 |
+| static tones, code 1 against 1/8 of code 8 | 0.409 % | 0.535 % | 0.292 % | steps.tone_vector_error_pct |
+
+The static tones alone reproduce channel_codes within 0.002 points at every corner. The top code swings 0.4 Vpp and code 1 an eighth of that, and the third-order term that sets HD3 also compresses the fundamental. It does so most at slow_cold, where HD3 rejection is lowest (57.3 dB against 59.0 dB at tt and 60.8 dB at fast_hot, `signoff sim signoff/reechogain.toml hd3 --corner CORNER -j 1`). Code 1 keeps the input pair's own compression, which is the same at every code and cancels in the ratio. The other candidates are far smaller:
+
+- The fit's own floor, on the linear reference, is below 0.002 %.
+- The gain step settles to 0.1 % within 48 ns, and the dwell fit starts 300 ns after it.
+- The nominal circuit has no offset step, and the fit takes out a constant offset, so a mismatch step of about 1 mV does not enter.
+- The driver dip falls inside the glitch, which has settled before the fit window opens.
+
+channel_codes is therefore the channel's large-signal compression at full scale, not a settling or measurement error.
+
+## Overload recovery
+
+At code 8 the steps bench raises the tone to twenty times full scale (0.5 V differential peak at the source) for 0.5 us and then returns to full scale. Recovery is the time from the end of the burst until every one-period fit of the gain stays within 1 % of its magnitude before the burst and within 0.1 % of its phase before the burst (0.017 deg at tt). The common-mode excursion is the largest deviation of the output common mode from its value before the burst, 0.451 V at tt. The figures come from the same steps runs as the code changes.
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| recovery after the burst | 1169 ns | 695 ns | 1187 ns |
+| output common-mode excursion | -361 mV | -315 mV | -388 mV |
+
+The phase band is the tighter one. In the tt record the gain is back within 1 % about 450 ns after the burst, overshoots by about 0.25 %, and the phase takes the rest of the time to come within 0.017 deg.
 
 ## Typical curves
 
