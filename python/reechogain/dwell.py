@@ -60,8 +60,8 @@ def _is_number(text: str) -> bool:
     return True
 
 
-def read_record(path) -> Record:
-    """Read the channel bench record: a header line of column names, then one row per time point."""
+def read_columns(path, columns) -> dict[str, np.ndarray]:
+    """The named columns of a record file: a header line of column names, then one row per time point."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such record")
@@ -80,7 +80,7 @@ def read_record(path) -> Record:
     names = [name.lower() for name in names]
     if any(_is_number(name) for name in names):
         raise ValueError(f"{path}: first line is not a header of column names")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise ValueError(f"{path}: missing column {', '.join(missing)}")
 
@@ -97,8 +97,14 @@ def read_record(path) -> Record:
         raise ValueError(f"{path}: short record: {len(rows)} rows")
 
     table = np.array(rows)
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+def read_record(path) -> Record:
+    """Read the channel bench record."""
+    columns = read_columns(path, COLUMNS)
     try:
-        return Record(**{name: table[:, names.index(name)] for name in COLUMNS})
+        return Record(**columns)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
 
@@ -232,6 +238,42 @@ def restart_dwell(dwells: list[Dwell]) -> Dwell:
     if restart is None:
         raise ValueError(f"no code {TOP_CODE} dwell after the reset at {dwells[reset].start * 1e6:.3f} us")
     return dwells[restart]
+
+
+# LINEAR REFERENCE
+
+def pole_for_phase(phase_deg: float, frequency: float = FREQUENCY) -> float:
+    """The single pole that lags by -phase_deg at `frequency`."""
+    if not (math.isfinite(phase_deg) and -90 < phase_deg < 0):
+        raise ValueError(f"a single pole cannot give a phase of {phase_deg} deg")
+    return frequency / math.tan(math.radians(-phase_deg))
+
+
+def linear_record(record: Record, pole: float) -> Record:
+    """The record of a linear circuit on the same time grid and input: a gain equal to the code, then one pole.
+
+    The pole's output is solved exactly for an input that is linear between time points."""
+    if not (math.isfinite(pole) and pole > 0):
+        raise ValueError(f"pole must be positive and finite, got {pole}")
+    tau = 1 / (2 * math.pi * pole)
+    drive = record.code * record.vin
+    steps = np.diff(record.time)
+    decay = np.exp(-steps / tau)
+    ramp = 1 - tau * (1 - decay) / steps
+
+    output = np.empty_like(drive)
+    output[0] = drive[0]
+    for index in range(steps.size):
+        output[index + 1] = (decay[index] * output[index] + (1 - decay[index]) * drive[index]
+                             + ramp[index] * (drive[index + 1] - drive[index]))
+    return replace(record, vout=output)
+
+
+def fit_floor_pct(record: Record, frequency: float = FREQUENCY) -> Worst:
+    """vector_error_pct of the linear reference whose pole gives the top ramp dwell's phase."""
+    top = ramp_dwells(measure_dwells(record, frequency))[-1]
+    reference = linear_record(record, pole_for_phase(top.phase_deg, frequency))
+    return vector_error_pct(measure_dwells(reference, frequency))
 
 
 # FIGURES
