@@ -1,5 +1,5 @@
 reechogain gain and phase at each static code
-.param code=8 vid=0 vpeak=0
+.param code=0 vid=0 vpeak=0
 .include $ROOT/benches/static_fixture.inc
 .control
 set num_threads=1
@@ -11,9 +11,14 @@ let phases = vector(9)
 * AC AT EACH CODE
 * One sweep a code gives the 5 MHz point and the bandwidth. ngspice spreads a decade sweep's points evenly
 * between its ends, so the ends lie a whole number of decades apart and the point at 5 MHz is exact.
+* The codes go up by turning one inverter input low at a time, so each operating point starts from the
+* last one. That is faster than a reset for every code and gives the same figures.
+set previous = none
 foreach n 0 1 2 3 4 5 6 7 8
-  alterparam code = $n
-  reset
+  if $n > 0
+    alter vc$previous dc = 0
+  end
+  set previous = $n
   ac dec 10 50k 500meg
   let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let gdb = db(gain)
@@ -27,6 +32,7 @@ foreach n 0 1 2 3 4 5 6 7 8
   * -3 dB against the gain at 50 kHz, within 0.02 % of a sweep at 160 points a decade
   if $n > 0
     let half_power_db = gdb[0] - 3
+    unlet bandwidth_hz bandwidth_mhz
     meas ac bandwidth_hz when gdb=half_power_db fall=1
     let bandwidth_mhz = bandwidth_hz / 1e6
     echo "bandwidth_mhz_$n = $&bandwidth_mhz"
