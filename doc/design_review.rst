@@ -212,21 +212,30 @@ Review of the built channel
    * - B2
      - The datasheet's mute depth was the nominal circuit's figure.
      - datasheet wrong
-     - MUTE_FIX
-     - MUTE_COVER
+     - mute depth stated from 30 fixed-seed mismatch samples at each corner
+       (worst sample and sigma of the dB figure)
+     - ``codes`` with 30 mismatch samples at every corner, which prints
+       mute_db in each sample (the runs of gain_step_error_mismatch)
    * - B3
      - A B half's offset current changes sign when it crosses, so the output
        offset steps at every code change, and the model's comment called
        every offset source a fixed current.
      - datasheet incomplete, comment wrong
-     - OFFSET_FIX
-     - OFFSET_COVER
+     - output offset step sigma in the datasheet, and the model's comment
+       says that the variance, not the offset, is the same at every code
+     - ``offset`` prints offset_step_mv, the step into the top code, in the
+       30 samples of input_offset at tt and input_offset_extremes at
+       slow_cold and fast_hot
    * - B4
      - channel_codes read 1.2 to 2.3 % while AC at the static codes agreed
        within 0.001 dB, and its cause was not known.
      - degrades margin
-     - CODES_FIX
-     - CODES_COVER
+     - cause found: the tone's own compression at code 8, which follows HD3,
+       against little at code 1; settling, the offset step and the fit are
+       far smaller
+     - ``channel`` prints fit_floor_pct, the same fit on a linear record with
+       the same dwells; ``steps`` at every corner prints settling, glitch and
+       compression (row code_step_settling)
    * - B5
      - The merged netlist gave 43.2 fF of drain capacitance for an 80/1 in 8
        fingers, Magic's per-finger netlist 57.2 fF, and the datasheet did not
@@ -250,5 +259,8 @@ Review of the built channel
    * - B7
      - The datasheet had no bandwidth and gave mismatch at tt only.
      - datasheet incomplete
-     - BW_FIX
-     - BW_COVER
+     - -3 dB bandwidth from one AC sweep a code, mismatch rows drawn at the
+       three corners
+     - ``codes`` at every corner prints bandwidth_mhz at every code; rows
+       gain_step_error_mismatch, phase_spread_mismatch,
+       input_offset_extremes and gain_mismatch_extremes
