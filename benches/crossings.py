@@ -202,8 +202,8 @@ def document(values, rows, generator):
         "",
         "The locked corners (tt, slow_cold and fast_hot) are run by CI. The crossings below are the other "
         "ends of the specification's ranges, and the shortest bench of each block is run once at each of them "
-        "outside CI. Every figure comes from the channel configuration, with the drawn core and load as their "
-        "merged extractions and the other blocks as schematics with their estimated wire loads.",
+        "outside CI. Every figure comes from the channel configuration, with the drawn core, load and buffer as their "
+        "merged extractions and the bias and drivers as schematics with their estimated wire loads.",
         "",
         *crossing_list,
         "",

@@ -20,11 +20,11 @@ The gain is set by counting matched transconductor halves. Each of the eight uni
 | Block | Contents |
 |---|---|
 | vga_bias | reference mirror from iref with a follower onto the tail gates, start-up leg, rppd ladder from vdda for the tail, drain and vocm levels, replica columns for vcmi and vdrv, vdrv amplifier with MIM decoupling |
-| vga_halfpair | 80/1 input pair, 1 x 12 um rppd degeneration a side, 200/2 tail with a 200/1 cascode (50 uA) |
+| vga_halfpair | 80/1 input pair, 1 x 12 um rppd degeneration a side, 200/2 tail (50 uA) under a 200/1 device held on from vdda as a series switch |
 | vga_quad | four 80/1 cascode switches, straight and crossed |
 | vga_driver | s and x paths with strong pull-ups and weak pull-downs on vdrv, so the rising gate leads |
-| vga_load | 720/1 PMOS loads with a 100/1 controlled part, 2 x 31.3 um rppd differential resistor, degenerated five-transistor CMFB amplifier with a series-zero MIM compensation |
-| vga_buffer | 40/0.5 NMOS followers with cascoded sinks into 2 pF |
+| vga_load | 720/1 PMOS loads with a 100/1 controlled part, 2 x 28 um rppd differential resistor, degenerated five-transistor CMFB amplifier with a series-zero MIM compensation, drawn (`layout/vga_load.tcl`) |
+| vga_buffer | 40/0.5 NMOS followers with cascoded sinks into 2 pF, drawn (`layout/vga_buffer.tcl`) |
 | vga_core | 16 half-pairs and 16 quads, drawn (`layout/vga_core.tcl`) |
 | vga_sequencer | thermometer ramp in SystemVerilog, synthesised to sg13g2_stdcell and routed by the kit's OpenROAD flow |
 
@@ -33,8 +33,8 @@ The gain is set by counting matched transconductor halves. Each of the eight uni
 | Port | Dir | Level | Function |
 |---|---|---|---|
 | inp, inn | in | within 30 mV of vcmi | differential input from a 1 kOhm differential source |
-| vcmi | out | 0.60 to 0.78 V over the corners and crossings | input common-mode reference for the preceding stage, gates only, at most 2 pF, no DC load |
-| outp, outn | out | common mode 0.44 to 0.64 V over the corners and crossings | buffered output into 2 pF per side, 0.4 Vpp differential full scale |
+| vcmi | out | 0.44 to 0.61 V over the corners and crossings | input common-mode reference for the preceding stage, gates only, at most 2 pF, no DC load |
+| outp, outn | out | common mode 0.36 to 0.55 V over the corners and crossings | buffered output into 2 pF per side, 0.4 Vpp differential full scale |
 | iref | in | 10 uA | reference current |
 | clk | in | 20 MHz | sequencer clock |
 | rst_n | in | | asynchronous reset to code 0, active low |
@@ -200,6 +200,14 @@ The drawn core, 16 half-pairs and 16 quads in eight cells of A1 B1 B2 A2 columns
 
 ![core layout](core_layout.png)
 
+The load, with the fixed and controlled loads of both sides in four rows about the shielded summing pair, and the CMFB amplifier, resistors and MIMs to the right (`make load-png`, [load_layout.md](load_layout.md)):
+
+![load layout](load_layout.png)
+
+The buffer, with the followers on the axis above the sinks in columns p n n p | n p p n (`make buffer-png`, [buffer_layout.md](buffer_layout.md)):
+
+![buffer layout](buffer_layout.png)
+
 The sequencer routed by the kit's OpenROAD flow (`make seq-flow-png`):
 
 ![sequencer layout](sequencer_layout.png)
@@ -208,6 +216,7 @@ The sequencer routed by the kit's OpenROAD flow (`make seq-flow-png`):
 
 - HD3 misses the stretch row's 55 dB at every corner (47.5 to 49.7 dB at 0.4 Vpp out). In a tt run on the schematic the summing nodes already showed 48.2 dB against 48.3 dB at the outputs, so the degenerated half-pairs or the PMOS loads set it, and the buffer adds little.
 - The drawn core is simulated from Magic's extraction with its fingers merged into multi-finger devices. Both that netlist and Magic's single fingers carry the drawn diffusion (for an 80/1 switch of 8 fingers, 15.2 um2 and 83.04 um of drain, which is also the kit's own formula). They differ by the gate's outer fringe, which the kit's model card scales as 1/ng, so the merged netlist is the device as the kit models it and the single fingers would carry about 0.47 pF more at each summing node. That would move the 5 MHz phase by about 2.8 degrees and the gain by about 0.1 dB at every code alike (doc/failures.md).
-- The bias, load, buffer and drivers are not drawn. They are simulated from schematics with estimated wire loads.
+- The bias and the drivers are not drawn. They are simulated from schematics with estimated wire loads.
+- Extracted devices carry the kit's pre_layout=0, under which the model card shortens the gate overlap and the charge length and leaves that capacitance to the extraction. Magic's extraction gives back little of it (1.0 fF between a follower's gate and its source), so an extracted node is lighter than its schematic. At the buffer output the schematic gives 444 fF and the extraction 432 fF at tt although the extraction adds 76 fF of wiring ([buffer_layout.md](buffer_layout.md)). The difference is under 1 % of the 2 pF load, and it is the same at every code.
 - ngspice has no periodic noise analysis, so the noise figure is from .noise at a static code with the sequencer idle.
 - Offset per code in the model is the top-code sigma scaled by 8/N, not a block run.
