@@ -141,7 +141,9 @@ After the first cut
      - cosmetic
      - s and x from separate paths with strong pull-ups and weak pull-downs,
        so the rising gate leads (the two-inverter chain dipped 733 mV)
-     - ``channel`` prints drive_dip_mv (12 to 23 mV on the extracted core)
+     - ``channel`` prints drive_dip_mv (12 to 23 mV on the extracted core
+       before the HD3 repair lowered vdrv, 51 to 97 mV after it in the CI run
+       on b976bc0); ``steps`` gives the glitch at the output, about 1 mV
    * - R18
      - A startup bench that judges settling to the output's own final value
        passes a loop stuck at a rail or a bias that never starts.

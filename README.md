@@ -37,36 +37,41 @@ The stack from vss is a cascoded tail, the degeneration, the input device, the c
 
 ## Results
 
-Every figure below is from `signoff run signoff/reechogain.toml`, the run that CI makes, on commit ee64f22 (the same figures as on 0ade457). The drawn core is simulated from its extraction (Magic's netlist with its fingers merged, see Drawn core) and every other block from its schematic with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples at tt. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves.
+Every figure below is from `bash .ci/run` on a clean clone of commit b976bc0 with HOME unset, the run that CI makes (559 s on 8 cores, all four configurations SIGNOFF PASS). The drawn core, load and buffer are simulated from their extractions (Magic's netlists with their fingers merged, see Drawn blocks), and the bias and drivers from their schematics with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves and the figures that are not rows.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| gain_step_error (dB) | at most 0.2 | 0.000008 | 0.000004 | 0.00035 | met, extracted core |
-| phase_spread (deg) | at most 1.0 | 0.00003 | 0.00006 | 0.0016 | met, extracted core |
-| supply_current_change (%) | at most 1.0 | 0.0002 | 0 | 0.0073 | met, extracted core |
-| input_offset (mV, sigma) | at most 3.0 | 0.49 | | | met, extracted core |
-| gain_mismatch (dB, sigma) | at most 0.1 | 0.038 | | | met, extracted core |
-| input_noise (nV/rtHz) | at most 10 | 6.58 | 6.61 | 6.73 | met, extracted core |
-| power (mW) | at most 1.7 | 1.380 | | | met, extracted core |
-| channel_gain (dB) | at most 0.5 | 0.143 | | | met, extracted core |
-| channel_codes (%) | at most 3.0 | 1.48 | 1.78 | 1.22 | met, extracted core |
-| cmfb_stability (deg) | 60 to 180 | 77.4 | 83.2 | 70.4 | met, extracted core |
-| startup (us) | at most 5.0 | 3.38 | 3.29 | 3.73 | met, extracted core |
-| model_agreement (dB) | at most 0.2 | 0.045 | 0.046 | 0.042 | met, model against the extracted core |
+| gain_step_error (dB) | at most 0.2 | 0.000008 | 0.000003 | 0.00038 | met |
+| phase_spread (deg) | at most 1.0 | 0.00003 | 0.00006 | 0.0013 | met |
+| supply_current_change (%) | at most 1.0 | 0.00009 | 0 | 0.0045 | met |
+| input_offset (mV, sigma), input_offset_extremes | at most 3.0 | 0.34 | 0.34 | 0.34 | met |
+| gain_mismatch (dB, sigma), gain_mismatch_extremes | at most 0.1 | 0.023 | 0.023 | 0.024 | met |
+| input_noise (nV/rtHz) | at most 10 | 6.64 | 6.67 | 6.78 | met |
+| power (mW) | at most 1.7 | 1.420 | | | met |
+| channel_gain (dB) | at most 0.5 | 0.213 | | | met |
+| channel_codes (%) | at most 3.0 | 0.41 | 0.53 | 0.29 | met |
+| cmfb_stability (deg) | 60 to 180 | 85.7 | 89.6 | 78.6 | met |
+| startup (us) | at most 5.0 | 3.64 | 4.45 | 3.41 | met |
+| model_agreement (dB) | at most 0.2 | 0.042 | 0.044 | 0.038 | met, model against the extracted blocks |
 | sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | met, RTL and synthesised netlist |
 | flow_setup_slack, flow_hold_slack (ns) | at least 0 | 8.99, 0.20 | | | met, routed sequencer at the slow and fast Liberty corners |
 | flow_route (count) | 0 | 0 | | | met, routed sequencer |
-| gain_step_error_mismatch (dB, every sample) | at most 0.2 | 0.102 | | | met, extracted core |
-| phase_spread_mismatch (deg, every sample) | at most 1.0 | 0.012 | | | met, extracted core |
-| reference_loop_stability (% overshoot) | at most 5 | 0.03 | 0 | 1.31 | met, extracted core |
-| vdrv_loop_stability (% overshoot) | at most 5 | 0 | 0 | 0 | met, extracted core |
-| phase_spread_stretch (deg) | at most 0.3 | 0.00003 | 0.00006 | 0.0016 | met, extracted core (stretch) |
-| hd3 (dB rejection) | at least 55 | 48.7 | 47.5 | 49.7 | missed, extracted core (stretch) |
-| core_gain_step_error (dB), `signoff/core.toml` | at most 0.2 | 0.000008 | 0.000004 | 0.00035 | met, extracted core alone |
+| gain_step_error_mismatch (dB, every sample) | at most 0.2 | 0.104 | 0.108 | 0.099 | met |
+| phase_spread_mismatch (deg, every sample) | at most 1.0 | 0.011 | 0.011 | 0.013 | met |
+| code_step_settling (ns) | at most 300 | 39.5 | 36.4 | 47.4 | met |
+| reference_loop_stability (% overshoot) | at most 5 | 0 | 0 | 0.85 | met |
+| vdrv_loop_stability (% overshoot) | at most 5 | 0 | 0 | 0 | met |
+| phase_spread_stretch (deg) | at most 0.3 | 0.00003 | 0.00006 | 0.0013 | met (stretch) |
+| hd3 (dB rejection) | at least 55 | 58.8 | 57.2 | 60.6 | met (stretch) |
+| core_gain_step_error (dB), `signoff/core.toml` | at most 0.2 | 0.000008 | 0.000003 | 0.00038 | met, extracted core alone |
+| load_cmfb_stability (deg), `signoff/load.toml` | 60 to 180 | 86.1 | 89.9 | 79.0 | met, extracted load alone |
+| buffer_phase_spread (deg), `signoff/buffer.toml` | at most 1.0 | 0.00003 | 0.0000007 | 0.0015 | met, extracted buffer alone |
 
-The rows gain_step_error_mismatch, phase_spread_mismatch and the two loop rows are the project's own. HD3 is limited before the buffer: in a tt run of the hd3 deck on the schematic with the same DFT applied to the summing nodes, they showed 48.2 dB against 48.3 dB at the outputs, so the half-pairs' degeneration (gm Rs near 2 at 12.5 mV a side) or the PMOS loads set it. The two have not been separated, and no attempt to raise it has been made. The planted faults (CMFB amplifier inputs swapped, one therm bit to two drivers, two cells a step in the sequencer, and a crossed drain on the wrong summing line in the layout) are each caught by the row they aim at.
+The input_offset and gain_mismatch rows are the specification's at tt, and the _extremes rows draw the same samples again at slow_cold and fast_hot. These, the mismatch rows, code_step_settling and the two loop rows are the project's own. The rows of the load and buffer configurations are written there, unlocked.
 
-The crossings (ff and ss at 1.14 V and 70 C, ss at 1.26 V and 0 C, each with the passives at the opposite corner, and fast_hot with the input common mode 30 mV below vcmi) are run once outside CI by `make crossings` and recorded in `doc/crossings.md`, figure by figure with its command, on the same netlists as CI (commit 0ade457 with the op bench's probes renamed). Every binding row is met there. Absolute gain is lower when hot at 1.14 V, where the channel's gain error against 20log10(N) reaches 0.83 dB at ss, 1.14 V, 70 C, and channel_gain, held at tt only, does not judge it.
+HD3 used to read 47.5 to 49.7 dB at the corners. Split decks (`make hd3-split`) showed the fixed PMOS loads near their triode edge at the positive peak as its source, while the transconductors into a linear load gave about 80 dB. The repair holds each tail's upper device on from vdda as a series switch and gives the 0.15 V that it took to the loads, with vocm 100 mV lower. It costs 40 uW of power (1.380 to 1.420 mW) and nothing in noise (6.58 to 6.64 nV/rtHz at tt), and it cut channel_codes from 1.2 to 1.8 % to 0.29 to 0.53 %, because what remains of channel_codes is the full-scale tone's own compression (`doc/datasheet.md`, Vector error through the ramp). The three attempts are in `doc/failures.md`.
+
+The crossings (ff and ss at 1.14 V and 70 C, ss at 1.26 V and 0 C, each with the passives at the opposite corner, and fast_hot with the input common mode 30 mV below vcmi) are run once outside CI by `make crossings` and recorded in `doc/crossings.md`, figure by figure with its command, on the circuits of commit ddb0a3d, the same as b976bc0. Every binding row is met there, and HD3 reads 56.9 to 60.7 dB. Absolute gain is lower when hot at 1.14 V, where the channel's gain error against 20log10(N) reaches 0.89 dB at ss, 1.14 V, 70 C, and channel_gain, held at tt only, does not judge it.
 
 ## Drawn blocks
 
@@ -115,7 +120,9 @@ The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL thro
 
 ## Notes
 
-The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 20 mV at tt, 23 mV at slow_cold and 12 mV at fast_hot (CI run on commit ee64f22). The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) runs the whole ramp at tt in about 35 minutes on one thread, and gives the same figures as the channel bench with the sequencer in d_cosim (`doc/channel_gate_level.md`). Its deck sets trtol=1 itself, because ngspice lowers trtol to 1 by itself only in circuits that hold an XSPICE device.
+The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 76 mV at tt, 97 mV at slow_cold and 51 mV at fast_hot in the CI run on b976bc0. It was 12 to 23 mV before the HD3 repair, which moved vdrv at tt from 0.91 to 0.74 V. The glitch that a code change leaves at the output is about 1 mV and settles within 48 ns at every corner (steps bench), so the dip has not been chased further. The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) runs the whole ramp at tt in about 35 minutes on one thread, and gives the same figures as the channel bench with the sequencer in d_cosim (`doc/channel_gate_level.md`). Its deck sets trtol=1 itself, because ngspice lowers trtol to 1 by itself only in circuits that hold an XSPICE device.
+
+Extracted devices carry the kit's pre_layout=0, under which the model card leaves part of the gate overlap capacitance to the extraction, and Magic's extraction gives little of it back, so an extracted node is slightly lighter than its schematic (`doc/buffer_layout.md`). A 30-sample sigma moves with the draw. Extracting the load and buffer changed the input_offset draw at tt from 0.504 mV to 0.335 mV with seed 1, while seeds 2 and 3 gave 0.426 and 0.440 mV with the load and buffer as schematics and 0.406 and 0.436 mV extracted (`signoff sim ... offset --corner tt --samples 30 --seed N`).
 
 | Sequencer model | gain_error_db | vector_error_pct |
 |---|---|---|

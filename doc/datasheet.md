@@ -58,52 +58,54 @@ After start the code walks from its present value to start_code one cell per clo
 
 ## Electrical characteristics
 
-The figures below come from one whole run of `signoff run signoff/reechogain.toml` on commit ee64f22, the run that CI makes. They are worst over tt, slow_cold and fast_hot unless a corner is named. The drawn core is simulated from its extraction and every other block from its schematic with estimated wire loads.
+The figures below come from one whole run of `signoff run signoff/reechogain.toml`, made by `bash .ci/run` on a clean clone of commit b976bc0, the run that CI makes. They are worst over tt, slow_cold and fast_hot unless a corner is named. The drawn core, load and buffer are simulated from their extractions, and the bias and drivers from their schematics with estimated wire loads ("extracted" below).
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| gain at code 8, 5 MHz | | 18.05 dB (17.80 dB at fast_hot) | tt | extracted core |
-| gain step error, codes 1 to 8 against 20log10(N/8) | at most 0.2 dB | 0.00035 dB | fast_hot | extracted core |
-| gain step error, 30 mismatch samples | at most 0.2 dB | 0.102 dB | tt | extracted core |
-| phase spread across codes 1 to 8, 5 MHz | at most 1.0 deg (0.3 deg stretch) | 0.0016 deg | fast_hot | extracted core |
-| phase at 5 MHz | | -17.3 to -18.3 deg | all | extracted core |
-| supply current change across codes | at most 1 % | 0.0073 % | fast_hot | extracted core |
-| input offset, top code, sigma | at most 3 mV | 0.49 mV | tt | extracted core, 30 samples |
-| gain mismatch, top code, sigma | at most 0.1 dB | 0.038 dB | tt | extracted core, 30 samples |
-| input noise, top code, 5 MHz, source excluded | at most 10 nV/rtHz | 6.73 nV/rtHz | fast_hot | extracted core |
-| HD3 rejection at 0.4 Vpp out, top code, 5 MHz (stretch) | at least 55 dB | 47.5 dB, missed | slow_cold | extracted core |
-| power, all supplies, clock running | at most 1.7 mW | 1.380 mW | tt | extracted core |
-| channel gain error through the ramp | at most 0.5 dB | 0.143 dB | tt | extracted core, transient |
-| channel vector error through the ramp | at most 3 % | 1.78 % | slow_cold | extracted core, transient |
-| CMFB phase margin | 60 to 180 deg | 70.4 deg | fast_hot | extracted core |
-| start-up from 0 V | at most 5 us | 3.73 us | fast_hot | extracted core |
-| model against the channel's gain | at most 0.2 dB | 0.046 dB | slow_cold | model |
+| gain at code 8, 5 MHz | | 17.89 dB (17.54 dB at fast_hot) | tt | extracted |
+| gain step error, codes 1 to 8 against 20log10(N/8) | at most 0.2 dB | 0.00038 dB | fast_hot | extracted |
+| gain step error, 30 mismatch samples | at most 0.2 dB | 0.108 dB | slow_cold | extracted |
+| phase spread across codes 1 to 8, 5 MHz | at most 1.0 deg (0.3 deg stretch) | 0.0013 deg | fast_hot | extracted |
+| phase at 5 MHz | | -16.7 to -18.0 deg | all | extracted |
+| -3 dB bandwidth, every code | | 18.9 MHz | slow_cold | extracted |
+| supply current change across codes | at most 1 % | 0.0045 % | fast_hot | extracted |
+| input offset, top code, sigma | at most 3 mV | 0.34 mV | fast_hot | extracted, 30 samples |
+| gain mismatch, top code, sigma | at most 0.1 dB | 0.024 dB | fast_hot | extracted, 30 samples |
+| input noise, top code, 5 MHz, source excluded | at most 10 nV/rtHz | 6.78 nV/rtHz | fast_hot | extracted |
+| HD3 rejection at 0.4 Vpp out, top code, 5 MHz (stretch) | at least 55 dB | 57.2 dB | slow_cold | extracted |
+| power, all supplies, clock running | at most 1.7 mW | 1.420 mW | tt | extracted |
+| channel gain error through the ramp | at most 0.5 dB | 0.213 dB | tt | extracted, transient |
+| channel vector error through the ramp | at most 3 % | 0.53 % | slow_cold | extracted, transient |
+| code-step settling to 0.1 % | at most 300 ns | 47.4 ns | fast_hot | extracted, transient |
+| CMFB phase margin | 60 to 180 deg | 78.6 deg | fast_hot | extracted |
+| start-up from 0 V | at most 5 us | 4.45 us | slow_cold | extracted |
+| model against the channel's gain | at most 0.2 dB | 0.044 dB | slow_cold | model |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL and synthesised netlist |
 | sequencer setup and hold slack, 20 MHz, 5 % derate | at least 0 ns | 8.99 ns, 0.20 ns | slow and fast Liberty | routed sequencer |
 | route and antenna violations | 0 | 0 | | routed sequencer |
 
 The full table of every row, with its limit, worst figure, corner and netlist, is generated from the same run in [electrical_table.md](electrical_table.md).
 
-The sections below, from mismatch to overload, come from `signoff sim` runs on the circuit of commit 8138794, each named with its section. Like the table, they simulate the drawn core from its extraction and every other block from its schematic with estimated wire loads.
+The sections below, from mismatch to overload, take their figures from the same run. Figures that are not rows were read from the logs of its runs in build/signoff/reechogain/spec (each bench's run.log, and post.log where the bench has a post script).
 
 ## Mismatch
 
-Each figure is over 30 fixed-seed mismatch samples at each corner, from
+Each figure is over the 30 fixed-seed mismatch samples that CI draws at each corner for the rows named. The same samples can be drawn with
 
-    signoff sim signoff/reechogain.toml codes offset gain_match --corner CORNER -j 2 --samples 30
-
-CI draws the same samples for the rows named in the table.
+    signoff sim signoff/reechogain.toml codes offset --corner CORNER -j 2 --samples 30
 
 | Parameter | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | gain step error, worst sample | gain_step_error_mismatch | at most 0.2 dB | 0.104 dB | 0.108 dB | 0.099 dB |
-| phase spread across codes 1 to 8, worst sample | phase_spread_mismatch | at most 1.0 deg | 0.0113 deg | 0.0117 deg | 0.0131 deg |
-| input offset at the top code, sigma | input_offset, input_offset_extremes | at most 3 mV | 0.504 mV | 0.525 mV | 0.492 mV |
-| gain at the top code, sigma | gain_mismatch, gain_mismatch_extremes | at most 0.1 dB | 0.0253 dB | 0.0262 dB | 0.0261 dB |
+| phase spread across codes 1 to 8, worst sample | phase_spread_mismatch | at most 1.0 deg | 0.0112 deg | 0.0113 deg | 0.0131 deg |
+| input offset at the top code, sigma | input_offset, input_offset_extremes | at most 3 mV | 0.335 mV | 0.339 mV | 0.341 mV |
+| gain at the top code, sigma | gain_mismatch, gain_mismatch_extremes | at most 0.1 dB | 0.0225 dB | 0.0230 dB | 0.0241 dB |
 | mute depth, code 0 against code 8, worst sample | | | -56.2 dB | -55.7 dB | -56.8 dB |
-| mute depth, sigma of the dB figure | | | 10.6 dB | 10.3 dB | 10.3 dB |
+| mute depth, sigma of the dB figure | | | 10.6 dB | 10.3 dB | 10.2 dB |
 | output offset step at a code change, sigma | | | 1.07 mV | 1.15 mV | 0.97 mV |
-| output offset step, largest sample | | | 2.33 mV | 2.51 mV | 2.10 mV |
+| output offset step, largest sample | | | 2.33 mV | 2.50 mV | 2.10 mV |
+
+The gain mismatch at tt comes from the gain_match bench and at the other corners from the codes bench's top-code gain, which is the same figure. A 30-sample sigma moves with the draw by about 15 %. With seeds 2 and 3 the input offset at tt reads 0.406 and 0.436 mV.
 
 Code 0 cancels every B half against the A half of its own cell, so the mute depth is set by how well the halves match. The nominal circuit mutes to -147 dB at tt and -139 dB at fast_hot. With mismatch the sum of eight A - B differences remains, and the best samples reach -92 to -98 dB while the worst stay near -56 dB at every corner.
 
@@ -111,48 +113,46 @@ A B half's offset current reverses at the summing nodes when its cell turns on o
 
 ## Bandwidth
 
-The -3 dB bandwidth is taken against the gain at 50 kHz from the codes bench's AC sweep at each code. These are the nominal runs that the mismatch command above prints first.
+The -3 dB bandwidth is taken against the gain at 50 kHz from the codes bench's AC sweep at each code, in the nominal run at each corner.
 
 | Corner | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 | Code 8 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz | 20.25 MHz |
-| slow_cold | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz | 19.00 MHz |
-| fast_hot | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz | 21.60 MHz |
+| tt | 20.21 MHz | 20.21 MHz | 20.21 MHz | 20.21 MHz | 20.21 MHz | 20.21 MHz | 20.21 MHz | 20.21 MHz |
+| slow_cold | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz |
+| fast_hot | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz |
 
 The summing nodes carry the same devices at every code, so the bandwidth moves by less than 0.01 MHz from code to code.
 
 ## Code changes
 
-The steps bench drives the 0.4 Vpp full-scale tone (25 mV differential peak at 5 MHz from 1 kOhm) and changes the code once, through the kit inverters and the drivers, 10 ns after a zero crossing of the source, where the output crosses zero. The glitch is the largest difference between the output and the stepped sine of the two static fits. The step has settled once that difference stays within 0.1 % of the new output amplitude. The channel bench fits each dwell from 300 ns after its code change, so the row code_step_settling holds the settling to 300 ns. The figures are from the nominal circuit:
+The steps bench drives the 0.4 Vpp full-scale tone (25 mV differential peak at 5 MHz from 1 kOhm) and changes the code once, through the kit inverters and the drivers, 10 ns after a zero crossing of the source, where the output crosses zero. The glitch is the largest difference between the output and the stepped sine of the two static fits. The step has settled once that difference stays within 0.1 % of the new output amplitude. The channel bench fits each dwell from 300 ns after its code change, so the row code_step_settling holds the settling to 300 ns. The figures are from the nominal circuit, and one corner can be run with
 
     signoff sim signoff/reechogain.toml steps --corner CORNER -j 1
 
 | Parameter | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| settling, code 1 to 2 | at most 300 ns | 38.5 ns | 36.4 ns | 47.4 ns |
-| settling, code 7 to 8 | at most 300 ns | 27.6 ns | 23.5 ns | 40.5 ns |
-| glitch, code 1 to 2, differential peak | | 0.95 mV | 0.98 mV | 1.01 mV |
-| glitch, code 7 to 8, differential peak | | 0.93 mV | 0.98 mV | 0.94 mV |
+| settling, code 1 to 2 | at most 300 ns | 39.5 ns | 36.4 ns | 47.4 ns |
+| settling, code 7 to 8 | at most 300 ns | 29.6 ns | 25.5 ns | 42.5 ns |
+| glitch, code 1 to 2, differential peak | | 0.93 mV | 0.96 mV | 0.99 mV |
+| glitch, code 7 to 8, differential peak | | 0.90 mV | 0.95 mV | 0.92 mV |
 
 The glitch is about the same at both steps, although the output is four times larger at the second, so it comes from the switching cell's own charge and not from the signal.
 
 ## Vector error through the ramp
 
-The channel_codes row compares every dwell of the channel ramp with N/8 of the top-code dwell. It reads 0.29 to 0.53 % at the corners, although AC at the static codes meets 20log10(N/8) within 0.0004 dB. We split it with the steps bench above and the channel bench:
-
-    signoff sim signoff/reechogain.toml channel --corner CORNER -j 1
+The channel_codes row compares every dwell of the channel ramp with N/8 of the top-code dwell. It reads 0.29 to 0.53 % at the corners, although AC at the static codes meets 20log10(N/8) within 0.0004 dB. We split it with the steps bench above and the channel bench.
 
 The channel bench's post script also fits a linear reference on the record's own time grid. That reference takes the record's input through a gain equal to the code and one pole that gives the top dwell's phase, so it has the same dwells and edges and no compression.
 
 | Contribution | tt | slow_cold | fast_hot | Figure |
 |---|---|---|---|---|
-| channel_codes, worst dwell (code 1) | 0.408 % | 0.533 % | 0.291 % | channel.vector_error_pct |
-| fit on the linear reference with the same dwells | 0.00006 % | 0.00007 % | 0.0015 % | channel.fit_floor_pct |
-| tone gain below the small-signal gain, code 8 | 0.452 % | 0.568 % | 0.350 % | steps.compression_pct_8 |
-| tone gain below the small-signal gain, code 1 | 0.049 % | 0.043 % | 0.057 % | steps.compression_pct_1 |
-| static tones, code 1 against 1/8 of code 8 | 0.409 % | 0.535 % | 0.292 % | steps.tone_vector_error_pct |
+| channel_codes, worst dwell (code 1) | 0.409 % | 0.532 % | 0.292 % | channel.vector_error_pct |
+| fit on the linear reference with the same dwells | 0.00006 % | 0.00006 % | 0.0015 % | channel.fit_floor_pct |
+| tone gain below the small-signal gain, code 8 | 0.451 % | 0.566 % | 0.352 % | steps.compression_pct_8 |
+| tone gain below the small-signal gain, code 1 | 0.048 % | 0.042 % | 0.056 % | steps.compression_pct_1 |
+| static tones, code 1 against 1/8 of code 8 | 0.409 % | 0.534 % | 0.293 % | steps.tone_vector_error_pct |
 
-The static tones alone reproduce channel_codes within 0.002 points at every corner. The top code swings 0.4 Vpp and code 1 an eighth of that, and the third-order term that sets HD3 also compresses the fundamental. It does so most at slow_cold, where HD3 rejection is lowest (57.3 dB against 59.0 dB at tt and 60.8 dB at fast_hot, `signoff sim signoff/reechogain.toml hd3 --corner CORNER -j 1`). Code 1 keeps the input pair's own compression, which is the same at every code and cancels in the ratio. The other candidates are far smaller:
+The static tones alone reproduce channel_codes within 0.002 points at every corner. The top code swings 0.4 Vpp and code 1 an eighth of that, and the third-order term that sets HD3 also compresses the fundamental. It does so most at slow_cold, where HD3 rejection is lowest (57.2 dB against 58.8 dB at tt and 60.6 dB at fast_hot). Code 1 keeps the input pair's own compression, which is the same at every code and cancels in the ratio. The other candidates are far smaller:
 
 - The fit's own floor, on the linear reference, is below 0.002 %.
 - The gain step settles to 0.1 % within 48 ns, and the dwell fit starts 300 ns after it.
@@ -167,30 +167,33 @@ At code 8 the steps bench raises the tone to twenty times full scale (0.5 V diff
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| recovery after the burst | 1169 ns | 695 ns | 1187 ns |
-| output common-mode excursion | -361 mV | -315 mV | -388 mV |
+| recovery after the burst, gain and phase | 994 ns | 774 ns | 1088 ns |
+| recovery of the gain alone | 449 ns | 474 ns | 434 ns |
+| output common-mode excursion | -376 mV | -325 mV | -406 mV |
 
-The phase band is the tighter one. In the tt record the gain is back within 1 % about 450 ns after the burst, overshoots by about 0.25 %, and the phase takes the rest of the time to come within 0.017 deg.
+The phase band is the tighter one and sets the recovery at every corner. The gain-only line applies the same measurement with the phase band left open (`measure_overload` in python/reechogain/settling.py with phase_band unbounded, run on the CI records).
 
 ## Typical curves
 
-Gain and phase against frequency at every code, extracted core, tt (`make curves`):
+The curves come from `make curves` on commit ddb0a3d, with the core, load and buffer extracted as in CI.
+
+Gain and phase against frequency at every code, tt:
 
 ![gain and phase](gain_phase.png)
 
-Phase at 5 MHz against code at each corner, extracted core (`make curves`):
+Phase at 5 MHz against code at each corner:
 
 ![phase against code](phase_code.png)
 
-Input-referred noise at the top code, source excluded, extracted core, tt (`make curves`):
+Input-referred noise at the top code, source excluded, tt:
 
 ![noise](noise.png)
 
-HD3 at the top code and 5 MHz against differential output level, extracted core, tt (`make curves`). The stretch row asks for 55 dB of rejection at 0.4 Vpp.
+HD3 at the top code and 5 MHz against differential output level, tt. The stretch row asks for 55 dB of rejection at 0.4 Vpp.
 
 ![HD3 against level](hd3_level.png)
 
-The channel output through the ramp from code 1 to 8 with a 5 MHz burst, the sequencer running in d_cosim, extracted core, tt (`make channel`):
+The channel output through the ramp from code 1 to 8 with a 5 MHz burst, the sequencer running in d_cosim, tt, from `make channel`, the README's main command, in the CI run on b976bc0:
 
 ![channel ramp](channel_ramp.png)
 
@@ -214,8 +217,8 @@ The sequencer routed by the kit's OpenROAD flow (`make seq-flow-png`):
 
 ## Limitations
 
-- HD3 misses the stretch row's 55 dB at every corner (47.5 to 49.7 dB at 0.4 Vpp out). In a tt run on the schematic the summing nodes already showed 48.2 dB against 48.3 dB at the outputs, so the degenerated half-pairs or the PMOS loads set it, and the buffer adds little.
-- The drawn core is simulated from Magic's extraction with its fingers merged into multi-finger devices. Both that netlist and Magic's single fingers carry the drawn diffusion (for an 80/1 switch of 8 fingers, 15.2 um2 and 83.04 um of drain, which is also the kit's own formula). They differ by the gate's outer fringe, which the kit's model card scales as 1/ng, so the merged netlist is the device as the kit models it and the single fingers would carry about 0.47 pF more at each summing node. That would move the 5 MHz phase by about 2.8 degrees and the gain by about 0.1 dB at every code alike (doc/failures.md).
+- HD3 meets the stretch row's 55 dB with 2.2 dB to spare at slow_cold (57.2 dB) and 1.9 dB at ff, 1.14 V, 70 C (56.9 dB, doc/crossings.md). The split decks (`make hd3-split`) still show the fixed PMOS loads as its source, at 59.9 dB for the load with the buffer at slow_cold against 81.5 dB for the transconductors.
+- The drawn core, load and buffer are simulated from Magic's extraction with their fingers merged into multi-finger devices. Both that netlist and Magic's single fingers carry the drawn diffusion (for an 80/1 switch of 8 fingers, 15.2 um2 and 83.04 um of drain, which is also the kit's own formula). They differ by the gate's outer fringe, which the kit's model card scales as 1/ng, so the merged netlist is the device as the kit models it and the single fingers would carry about 0.47 pF more at each summing node. That would move the 5 MHz phase by about 2.8 degrees and the gain by about 0.1 dB at every code alike (doc/failures.md).
 - The bias and the drivers are not drawn. They are simulated from schematics with estimated wire loads.
 - Extracted devices carry the kit's pre_layout=0, under which the model card shortens the gate overlap and the charge length and leaves that capacitance to the extraction. Magic's extraction gives back little of it (1.0 fF between a follower's gate and its source), so an extracted node is lighter than its schematic. At the buffer output the schematic gives 444 fF and the extraction 432 fF at tt although the extraction adds 76 fF of wiring ([buffer_layout.md](buffer_layout.md)). The difference is under 1 % of the 2 pF load, and it is the same at every code.
 - ngspice has no periodic noise analysis, so the noise figure is from .noise at a static code with the sequencer idle.

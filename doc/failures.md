@@ -148,7 +148,7 @@ Attempt 2 halved the degeneration (rs l = 6 um), shortened the load resistor to 
 
 Attempt 3 holds the tails' upper devices on from vdda, so they run as series switches with a few mV of drop, and lowers the tail tap by 150 mV (XRL1 88.9 um, XRL4 39 um). The tail device keeps 43 to 84 mV over Vdsat where it had 16 to 19 mV, and the 0.15 V that the cascode took goes up the stack. The load resistor halves went from 31.3 to 28 um to bring the top-code gain back to 18.07 dB at tt, and the core was not redrawn, because only its vbc pin is tied differently. With every tap 150 mV lower, the CI configuration (commit 5d0be92) gave 59.9 to 63.2 dB at the three corners, and channel_codes fell from 1.2 to 1.8 % to 0.19 to 0.37 %. But the output common mode fell to 0.32 V at slow_cold, and the buffer sink cascodes left saturation at the negative peak at slow_cold (-17 mV) and at ss, 1.14 V, 70 C (-33 mV). The start-up bench's windows for vcmi, vdrv and vocm no longer held, and the power bench stopped with "timestep too small" at vcmi at tt.
 
-In the version adopted, vocm is 50 mV higher again (XRL1 78.9 um, XRL2 80.9 um), so it sits 100 mV below where it was before the attempt. In `signoff sim` runs of the hd3 bench on the channel configuration, HD3 reads 59.0 dB at tt, 57.3 at slow_cold and 60.8 at fast_hot, 57.1 at ff, 1.14 V, 70 C and 58.2 at ss, 1.14 V, 70 C. The operating-point table gives the smallest margins at the peaks as 57 mV for the quad switches (13 mV before), 107 mV for the PMOS loads (13 mV before) and 7 mV for the buffer sink cascode at ss, 1.14 V, 70 C (87 mV before). The split decks on the adopted version (`make hd3-split`) give 78 dB at tt and 81.5 dB at slow_cold for the transconductors into a linear load, 63.2 and 59.9 dB for the load with the buffer, and 59.0 and 57.3 dB for the whole channel, so the load still sets HD3. vcmi moves from 0.60 to 0.78 V down to 0.44 to 0.61 V over the corners and crossings, and the output common mode from 0.44 to 0.64 V down to 0.36 to 0.55 V. The cost in noise, power and every row at the three corners is in the README's results from the CI run.
+In the version adopted, vocm is 50 mV higher again (XRL1 78.9 um, XRL2 80.9 um), so it sits 100 mV below where it was before the attempt. In `signoff sim` runs of the hd3 bench on the channel configuration, HD3 reads 59.0 dB at tt, 57.3 at slow_cold and 60.8 at fast_hot, 57.1 at ff, 1.14 V, 70 C and 58.2 at ss, 1.14 V, 70 C. The operating-point table gives the smallest margins at the peaks as 57 mV for the quad switches (13 mV before), 107 mV for the PMOS loads (13 mV before) and 7 mV for the buffer sink cascode at ss, 1.14 V, 70 C (87 mV before). The split decks on the adopted version (`make hd3-split`) give 78 dB at tt and 81.5 dB at slow_cold for the transconductors into a linear load, 63.2 and 59.9 dB for the load with the buffer, and 59.0 and 57.3 dB for the whole channel, so the load still sets HD3. vcmi moves from 0.60 to 0.78 V down to 0.44 to 0.61 V over the corners and crossings, and the output common mode from 0.44 to 0.64 V down to 0.36 to 0.55 V. In the CI run on commit b976bc0, with the load and buffer drawn as well, HD3 reads 58.8 dB at tt, 57.2 at slow_cold and 60.6 at fast_hot, input noise 6.64 to 6.78 nV/rtHz (6.58 to 6.73 before), power 1.420 mW (1.380 before), and every binding row holds at the three corners and in mismatch. `make crossings` on the same circuits gives 56.9 to 60.7 dB at the crossings.
 
 ## Buffer pairs saw different neighbours
 
