@@ -143,7 +143,7 @@ def write_note(path: Path, png: Path, generator: str, command: str, steered, off
         f"from the worst of 30 samples, {STEP_ERROR_WORST_DB} dB for the step error "
         f"(gain_step_error_mismatch) and {PHASE_SPREAD_WORST_DEG} degrees for the phase "
         f"(phase_spread_mismatch), divided by {WORST_OF_SAMPLES:.2f}, the median largest magnitude of 30 "
-        "normal draws. All three are figures of 30 fixed-seed samples at tt on the extracted core from CI run 0ade457. "
+        "normal draws. All three are figures of 30 fixed-seed samples at tt on the extracted core, load and buffer from the CI run on commit b976bc0. "
         "The cells-off VGA gets the same draw, so the difference between the two is the code dependence "
         "of its phase and gain.",
         "",

@@ -18,9 +18,9 @@ RAMP_LEAD = 1.0e-6  # s, code 1 starts this long before the echo peak on axis
 
 # MISMATCH
 # Spreads of the mismatch rows on the extracted core, 30 fixed-seed samples at tt, CI run 0ade457.
-GAIN_SIGMA_DB = 0.038  # gain_mismatch, sigma at the top code
-STEP_ERROR_WORST_DB = 0.102  # gain_step_error_mismatch, worst of 30 samples over codes 1 to 8
-PHASE_SPREAD_WORST_DEG = 0.012  # phase_spread_mismatch, worst of 30 samples
+GAIN_SIGMA_DB = 0.0225  # gain_mismatch, sigma at the top code
+STEP_ERROR_WORST_DB = 0.104  # gain_step_error_mismatch, worst of 30 samples over codes 1 to 8
+PHASE_SPREAD_WORST_DEG = 0.0112  # phase_spread_mismatch, worst of 30 samples
 SAMPLES = 30
 # The two worst-case figures are turned into a sigma by the median largest |x| of 30 normal draws
 # (about 2.3 sigma). Every code is then given the spread of the worst one.

@@ -106,7 +106,7 @@ The behavioural model (`python/reechogain/model.py`) builds the gain law from bl
 
 `tests/test_gradient.py` applies a linear gradient of 0.1 % of Gm per cell pitch to the centroids that the layout script wrote. The code-1 step error is +0.004 dB for the drawn arrangement and -0.28 dB with the A halves on one side of the array and the B halves on the other.
 
-`make beamform` runs a 32-channel delay-and-sum on the model through a full ramp over an echo, against the same blocks with cells turned off instead of crossed, and records the result in `doc/beamforming.md`. On the extracted core at tt, steered, the main lobe moves by at most 0.016 dB and 0.001 degrees at a code change. With cells off the phase moves 6.1 degrees from code 8 to code 1, and the main lobe is up to 2.1 dB and 5.4 degrees off at the first change.
+`make beamform` runs a 32-channel delay-and-sum on the model through a full ramp over an echo, against the same blocks with cells turned off instead of crossed, and records the result in `doc/beamforming.md`. On the model of the extracted core, load and buffer at tt (`make beamform` on the circuits of b976bc0), steered, the main lobe moves by at most 0.016 dB and 0.001 degrees at a code change. With cells off the phase moves 6.5 degrees from code 8 to code 1, and the main lobe is up to 1.5 dB and 5.9 degrees off at the first change.
 
 ## Sequencer
 

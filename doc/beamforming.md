@@ -18,16 +18,16 @@ From the model at tt, before mismatch. The common mode is that of the summing no
 
 | Code | Steered (dB) | Steered (deg) | Cells off (dB) | Cells off (deg) | Cells off CM (mV) |
 |---|---|---|---|---|---|
-| 1 | -0.056 | -19.02 | 2.249 | -12.90 | 905.8 |
-| 2 | 5.965 | -19.02 | 7.940 | -14.03 | 904.9 |
-| 3 | 9.487 | -19.02 | 11.116 | -15.05 | 904.5 |
-| 4 | 11.986 | -19.02 | 13.272 | -15.97 | 904.3 |
-| 5 | 13.924 | -19.02 | 14.875 | -16.83 | 904.0 |
-| 6 | 15.507 | -19.02 | 16.132 | -17.61 | 903.7 |
-| 7 | 16.846 | -19.02 | 17.154 | -18.34 | 903.4 |
-| 8 | 18.006 | -19.02 | 18.006 | -19.02 | 903.1 |
+| 1 | -0.215 | -18.50 | 1.450 | -11.98 | 805.3 |
+| 2 | 5.805 | -18.50 | 7.232 | -13.09 | 804.7 |
+| 3 | 9.327 | -18.50 | 10.506 | -14.13 | 804.4 |
+| 4 | 11.826 | -18.50 | 12.758 | -15.10 | 804.2 |
+| 5 | 13.764 | -18.50 | 14.454 | -16.02 | 803.9 |
+| 6 | 15.348 | -18.50 | 15.802 | -16.89 | 803.7 |
+| 7 | 16.687 | -18.50 | 16.911 | -17.72 | 803.5 |
+| 8 | 17.847 | -18.50 | 17.847 | -18.50 | 803.3 |
 
-With cells off the phase moves by 6.12 degrees from code 8 to code 1 and the common mode by 2.7 mV, because the summing nodes lose quads and the load runs at less current. Steered, the phase moves by less than 0.001 degrees.
+With cells off the phase moves by 6.52 degrees from code 8 to code 1 and the common mode by 2.1 mV, because the summing nodes lose quads and the load runs at less current. Steered, the phase moves by less than 0.001 degrees.
 
 ## Main lobe at each code change
 
@@ -35,18 +35,18 @@ Gain and phase of the beamformed output at the target against the reference, hal
 
 | Change | Reference side lobe (dB) | Steered gain (dB) | Steered phase (deg) | Steered side lobe (dB) | Cells off gain (dB) | Cells off phase (deg) | Cells off side lobe (dB) |
 |---|---|---|---|---|---|---|---|
-| 1 to 2 | -7.76 | +0.002 | -0.000 | -7.74 | +2.107 | +5.439 | -7.96 |
-| 2 to 3 | -9.65 | -0.007 | +0.001 | -9.68 | +1.783 | +4.449 | -9.97 |
-| 3 to 4 | -10.55 | -0.013 | -0.001 | -10.53 | +1.443 | +3.504 | -10.85 |
-| 4 to 5 | -11.08 | -0.006 | +0.000 | -11.08 | +1.117 | +2.631 | -11.40 |
-| 5 to 6 | -11.42 | -0.016 | +0.000 | -11.43 | +0.779 | +1.819 | -11.75 |
-| 6 to 7 | -11.67 | +0.009 | +0.001 | -11.66 | +0.485 | +1.065 | -11.98 |
-| 7 to 8 | -11.85 | +0.003 | +0.001 | -11.88 | +0.168 | +0.365 | -12.19 |
+| 1 to 2 | -7.76 | +0.002 | -0.000 | -7.74 | +1.522 | +5.853 | -7.90 |
+| 2 to 3 | -9.65 | -0.007 | +0.001 | -9.68 | +1.286 | +4.863 | -9.89 |
+| 3 to 4 | -10.55 | -0.013 | -0.001 | -10.53 | +1.040 | +3.888 | -10.76 |
+| 4 to 5 | -11.08 | -0.005 | +0.000 | -11.08 | +0.808 | +2.959 | -11.31 |
+| 5 to 6 | -11.42 | -0.016 | +0.000 | -11.43 | +0.561 | +2.072 | -11.66 |
+| 6 to 7 | -11.67 | +0.010 | +0.000 | -11.66 | +0.355 | +1.227 | -11.89 |
+| 7 to 8 | -11.85 | +0.004 | +0.001 | -11.88 | +0.123 | +0.423 | -12.11 |
 
-Over the whole echo the peak side lobe (largest outside the main lobe of the profile of peak magnitudes) is -12.91 dB for the reference, -12.89 dB steered and -12.85 dB with cells off.
+Over the whole echo the peak side lobe (largest outside the main lobe of the profile of peak magnitudes) is -12.91 dB for the reference, -12.89 dB steered and -12.86 dB with cells off.
 
 ## Mismatch
 
-Each channel draws, with seed 1, a gain error common to its codes of 0.038 dB sigma (gain_mismatch), and at every code below the top a step error and a phase error. Their sigmas come from the worst of 30 samples, 0.102 dB for the step error (gain_step_error_mismatch) and 0.012 degrees for the phase (phase_spread_mismatch), divided by 2.28, the median largest magnitude of 30 normal draws. All three are figures of 30 fixed-seed samples at tt on the extracted core from CI run 0ade457. The cells-off VGA gets the same draw, so the difference between the two is the code dependence of its phase and gain.
+Each channel draws, with seed 1, a gain error common to its codes of 0.0225 dB sigma (gain_mismatch), and at every code below the top a step error and a phase error. Their sigmas come from the worst of 30 samples, 0.104 dB for the step error (gain_step_error_mismatch) and 0.0112 degrees for the phase (phase_spread_mismatch), divided by 2.28, the median largest magnitude of 30 normal draws. All three are figures of 30 fixed-seed samples at tt on the extracted core, load and buffer from the CI run on commit b976bc0. The cells-off VGA gets the same draw, so the difference between the two is the code dependence of its phase and gain.
 
 ![Beamforming through the ramp](beamforming.png)
