@@ -12,11 +12,12 @@ CELLS = 8
 CODES = range(0, CELLS + 1)
 ACTIVE_CODES = range(1, CELLS + 1)
 
-# Input offset sigma at the top code from the input_offset row (30 samples, extracted core, tt, CI run 0ade457).
+# Input offset sigma at the top code from the input_offset row (30 samples, tt, extracted core, load and buffer,
+# CI run on b976bc0).
 # The offset sources are not fixed: a B half's offset current changes sign when its cell turns on, so the
 # output offset steps at every code change. Its variance is the same at every code while the gain goes
 # with N, so the input-referred sigma scales as 8/N.
-OFFSET_TOP_MV = 0.49
+OFFSET_TOP_MV = 0.335
 
 BLOCK_FILES = {"cell": "cell.log", "load": "load.log", "buffer": "buffer.log", "wire": "wire.txt"}
 
