@@ -20,6 +20,29 @@ MIN_INPUT_RATIO = 10.0  # input amplitude over its fit residual
 
 # RECORD
 
+def check_columns(record, names):
+    """Turn each named column of a frozen record into a 1-D float array, and check that the columns are
+    finite, of one length, at least two rows long, and that time increases."""
+    for name in names:
+        column = np.asarray(getattr(record, name), dtype=float)
+        if column.ndim != 1:
+            raise ValueError(f"column {name}: expected 1-D data, got shape {column.shape}")
+        if not np.all(np.isfinite(column)):
+            raise ValueError(f"column {name} holds NaN or inf")
+        object.__setattr__(record, name, column)
+
+    sizes = {getattr(record, name).size for name in names}
+    if len(sizes) != 1:
+        raise ValueError(f"columns differ in length: {sorted(sizes)}")
+    if record.time.size < 2:
+        raise ValueError(f"short record: {record.time.size} rows")
+
+    steps = np.diff(record.time)
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 1
+        raise ValueError(f"time does not increase at row {row} ({record.time[row]:.6e} s)")
+
+
 @dataclass(frozen=True)
 class Record:
     time: np.ndarray
@@ -28,25 +51,7 @@ class Record:
     code: np.ndarray
 
     def __post_init__(self):
-        for name in COLUMNS:
-            column = np.asarray(getattr(self, name), dtype=float)
-            if column.ndim != 1:
-                raise ValueError(f"column {name}: expected 1-D data, got shape {column.shape}")
-            if not np.all(np.isfinite(column)):
-                raise ValueError(f"column {name} holds NaN or inf")
-            object.__setattr__(self, name, column)
-
-        sizes = {getattr(self, name).size for name in COLUMNS}
-        if len(sizes) != 1:
-            raise ValueError(f"columns differ in length: {sorted(sizes)}")
-        if self.time.size < 2:
-            raise ValueError(f"short record: {self.time.size} rows")
-
-        steps = np.diff(self.time)
-        if np.any(steps <= 0):
-            row = int(np.argmax(steps <= 0)) + 1
-            raise ValueError(f"time does not increase at row {row} ({self.time[row]:.6e} s)")
-
+        check_columns(self, COLUMNS)
         levels = np.rint(self.code)
         if levels.min() < 0 or levels.max() > TOP_CODE:
             raise ValueError(f"code leaves 0..{TOP_CODE} (seen {self.code.min():g} to {self.code.max():g})")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .dwell import read_columns
+from .dwell import check_columns, read_columns
 from .sinefit import fit_sine
 
 FREQUENCY = 5e6
@@ -34,23 +34,7 @@ class StepRecord:
     envelope: np.ndarray
 
     def __post_init__(self):
-        for name in COLUMNS:
-            column = np.asarray(getattr(self, name), dtype=float)
-            if column.ndim != 1:
-                raise ValueError(f"column {name}: expected 1-D data, got shape {column.shape}")
-            if not np.all(np.isfinite(column)):
-                raise ValueError(f"column {name} holds NaN or inf")
-            object.__setattr__(self, name, column)
-
-        sizes = {getattr(self, name).size for name in COLUMNS}
-        if len(sizes) != 1:
-            raise ValueError(f"columns differ in length: {sorted(sizes)}")
-        if self.time.size < 2:
-            raise ValueError(f"short record: {self.time.size} rows")
-        steps = np.diff(self.time)
-        if np.any(steps <= 0):
-            row = int(np.argmax(steps <= 0)) + 1
-            raise ValueError(f"time does not increase at row {row} ({self.time[row]:.6e} s)")
+        check_columns(self, COLUMNS)
 
 
 def read_step_record(path) -> StepRecord:
