@@ -32,6 +32,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 include mk/sequencer.mk
+include mk/slice_ctrl.mk
 include mk/op.mk
 include mk/crossings.mk
 include mk/hd3split.mk

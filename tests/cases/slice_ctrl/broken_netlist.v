@@ -1,0 +1,1 @@
+module vga_slice_ctrl (input clk
