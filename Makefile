@@ -20,7 +20,7 @@ all: build
 
 # everything that the benches read, built from source
 # Every target that simulates the channel depends on this, so it works on a fresh clone.
-NETLISTS := seq core-extracted load-extracted buffer-extracted
+NETLISTS := seq slice-ctrl core-extracted load-extracted buffer-extracted
 build: $(NETLISTS)
 
 setup: $(VENV)/installed
