@@ -120,12 +120,12 @@ The seq_flow bench (`flow/seq_flow.py`, also `make seq-flow`) takes the RTL thro
 
 ## Notes
 
-The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 76 mV at tt, 97 mV at slow_cold and 51 mV at fast_hot in the CI run on b976bc0. It was 12 to 23 mV before the HD3 repair, which moved vdrv at tt from 0.91 to 0.74 V. The glitch that a code change leaves at the output is about 1 mV and settles within 48 ns at every corner (steps bench), so the dip has not been chased further. The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) runs the whole ramp at tt in about 35 minutes on one thread, and gives the same figures as the channel bench with the sequencer in d_cosim (`doc/channel_gate_level.md`). Its deck sets trtol=1 itself, because ngspice lowers trtol to 1 by itself only in circuits that hold an XSPICE device.
+The 5 MHz phase is about -18 degrees at every code on the extracted core (summing-node pole near 20 MHz with the wide switches, loads and wiring, and the buffer pole). The channel bench prints drive_dip_mv, how far the higher of a driver's two gates falls below vdrv at a step: 76 mV at tt, 97 mV at slow_cold and 51 mV at fast_hot in the CI run on b976bc0. It was 12 to 23 mV before the HD3 repair, which moved vdrv at tt from 0.91 to 0.74 V. The glitch that a code change leaves at the output is about 1 mV and settles within 48 ns at every corner (steps bench), so the dip has not been chased further. The channel transient with the sequencer as kit-cell SPICE (`make channel-gate`) runs the whole ramp at tt in about 30 minutes on one thread, and gives the same figures as the channel bench with the sequencer in d_cosim (`doc/channel_gate_level.md`). Its deck sets trtol=1 itself, because ngspice lowers trtol to 1 by itself only in circuits that hold an XSPICE device.
 
 | Sequencer model | gain_error_db | vector_error_pct |
 |---|---|---|
-| d_cosim (channel bench) | 0.143 | 1.4769 |
-| kit-cell SPICE (`make channel-gate`) | 0.1430 | 1.4771 |
+| d_cosim (channel bench, CI run on b976bc0) | 0.2128 | 0.4085 |
+| kit-cell SPICE (`make channel-gate` on the circuits of b976bc0) | 0.2128 | 0.4085 |
 
 Extracted devices carry the kit's pre_layout=0, under which the model card leaves part of the gate overlap capacitance to the extraction, and Magic's extraction gives little of it back, so an extracted node is slightly lighter than its schematic (`doc/buffer_layout.md`). A 30-sample sigma moves with the draw. Extracting the load and buffer changed the input_offset draw at tt from 0.504 mV to 0.335 mV with seed 1, while seeds 2 and 3 gave 0.426 and 0.440 mV with the load and buffer as schematics and 0.406 and 0.436 mV extracted (`signoff sim ... offset --corner tt --samples 30 --seed N`).
 
