@@ -1,6 +1,7 @@
 reechogain slice crosstalk from one channel into its neighbour through shared supplies
-.param code=8 lsupply=1n rsupply=0.5
 .include $ROOT/benches/slice_fixture.inc
+* the bench's own values after the fixture's defaults, which they replace
+.param code=8 lsupply=1n rsupply=0.5
 .control
 set num_threads=1
 

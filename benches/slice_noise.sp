@@ -1,6 +1,7 @@
 reechogain slice input noise at the top code, every rotator path a
-.param code=8
 .include $ROOT/benches/slice_path_fixture.inc
+* the bench's own values after the fixture's defaults, which they replace
+.param code=8
 .control
 set num_threads=1
 
