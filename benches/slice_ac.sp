@@ -2,6 +2,8 @@ reechogain slice phase and gain through the rotators at every state and code
 .include $ROOT/benches/slice_fixture.inc
 * the bench's own values after the fixture's defaults, which they replace
 .param code=8 ac_0=1 ac_1=1 ac_2=1 ac_3=1 state_0=0 state_1=1 state_2=2 state_3=3
+* KLU solves the four channels' operating points several times faster than Sparse 1.3.
+.options klu
 .control
 set num_threads=1
 let supply = @vdda[dc]

@@ -2,6 +2,8 @@ reechogain slice crosstalk from one channel into its neighbour through shared su
 .include $ROOT/benches/slice_fixture.inc
 * the bench's own values after the fixture's defaults, which they replace
 .param code=8 lsupply=1n rsupply=0.5
+* KLU solves the four channels' operating points several times faster than Sparse 1.3.
+.options klu
 .control
 set num_threads=1
 

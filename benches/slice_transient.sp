@@ -6,13 +6,16 @@ reechogain slice transient: four channels at four loaded states through the whol
 .include $ROOT/benches/slice_ctrl_cosim.inc
 
 * SIMULATOR OPTIONS
-.options method=gear reltol=1e-4
+* KLU, because Sparse 1.3 took five times as long on the four channels' matrix (190 s against 38 s for the
+* first microsecond at tt, the same figures).
+.options method=gear reltol=1e-4 klu
 
 * STIMULUS TIMES
 * Rising clock edges fall on every multiple of the period. The word's 23 bits are sampled on the edges
 * from first_bit on, sdi changing half a period before each, and load falls half a period after the last.
+* start is high across the edge on which the word takes effect, so code 1 comes one clock later.
 .param clock_period=50n edge=1n
-.param release_time=0.1u first_bit=0.2u start_time=1.46u pulse_width=50n stop_time=8.4u
+.param release_time=0.1u first_bit=0.2u start_time=1.31u pulse_width=50n stop_time=8.2u
 .csparam start_time={start_time} stop_time={stop_time}
 
 * SUPPLIES
@@ -154,7 +157,7 @@ let code = (v(therm0) + v(therm1) + v(therm2) + v(therm3) + v(therm4) + v(therm5
 foreach k 0 1 2 3
   let vin = v(inp$k) - v(inn$k)
   let vout = v(outp$k) - v(outn$k)
-  wrdata channel$k.txt vin vout code
+  wrdata channel{$k}.txt vin vout code
 end
 
 * MEAN POWER
