@@ -6,9 +6,11 @@ reechogain slice transient: four channels at four loaded states through the whol
 .include $ROOT/benches/slice_ctrl_cosim.inc
 
 * SIMULATOR OPTIONS
-* KLU, because Sparse 1.3 took five times as long on the four channels' matrix (190 s against 38 s for the
-* first microsecond at tt, the same figures).
-.options method=gear reltol=1e-4 klu
+* The four channels with their rotators are about 1,600 MOS devices, and the run's time goes into their
+* evaluation at every time point. KLU took a fifth of Sparse 1.3's time on the first microsecond. reltol=1e-3
+* and trtol=7 (set in the control section, where xtrtol keeps XSPICE from lowering it to 1) took the whole run
+* from 577 s to about 350 s, with the same phase error and supply power as at reltol=1e-4 and trtol=1.
+.options method=gear reltol=1e-3 klu
 
 * STIMULUS TIMES
 * Rising clock edges fall on every multiple of the period. The word's 23 bits are sampled on the edges
@@ -146,6 +148,7 @@ Con3 outn3 0 2p
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 .control
 set num_threads=1
+set xtrtol=7
 tran 1n $&stop_time
 
 * RECORDS FOR THE SINE FIT
