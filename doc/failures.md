@@ -153,3 +153,27 @@ In the version adopted, vocm is 50 mV higher again (XRL1 78.9 um, XRL2 80.9 um),
 ## Buffer pairs saw different neighbours
 
 The first drawn buffer ran outp beside vbc and outn beside vss, and ns_p beside vbn and ns_n beside the cascode drains. The extraction gave each pair's totals within 6 %, but with 19.6 fF between nsp and nsn and 1.3 fF from outp to nsn against 0.01 fF from outn to nsp. Each pair now lies between vss guard tracks with one more between its own two tracks. That leaves 0.71 fF between nsp and nsn, 0.04 and 0.01 fF across the sides, and totals within 0.3 %, for 4.8 % more area (`make buffer-extracted`).
+
+## Rotator lost 2.2 dB
+
+The first rotator, with plain PMOS followers as drivers and output stage, had a gain of -2.2 dB at tt. Each coupling lost 0.16 to 0.34 dB to the follower's gate capacitance, each driver 0.2 dB to its own output conductance and to its load, and each section 0.1 dB. The output stage now has a gain of about 1.3, set by an rppd divider from its output to its source, and the rotator reads -0.035 dB (rotator_ac at tt).
+
+## Unequal a and b paths lost unequal gain
+
+With R_b twice R_a, the common load on a section's output (select junctions, coupling, wire) cost each b path 0.09 to 0.14 dB more than its a path, for 0.10 dB rms over the states. A MIM capacitor of 12 to 29 fF on each a output now gives the a path the same share, and the gain spread reads 0.0001 dB rms. The capacitors were sized again with it.
+
+## Flipped follower distorted into the lattices
+
+A class A flipped follower driving the 22.5 degree section from an ideal gate source gave HD3 near 53 dB. With ideal current sources in place of its sink it gave 65.5 dB. The sink, at 0.25 V of overdrive, sat near triode while its drain swung 67 mV with the load current. Sinks at low overdrive gave 60.6 dB, and the remaining share was the pull-down's current swing. The drivers are now class AB, with the follower's drain driving the pull-down directly and the pull-up through a floating pair, and the rotator reads 62.6 dB in its worst state (rotator_hd3 at tt).
+
+## Driver rang under a fine time step
+
+The class AB driver's first cut showed only 2.7 dB of peaking near 290 MHz in AC, and HD3 from a transient with the default step looked plausible. With the step capped at 0.1 ns both sides of every driver rang together near 380 MHz. A 38 fF Miller capacitor from the pull-up gate to the output removed the ringing and the peaking. The output stage into 2 pF peaked by 9 dB with the same capacitor and needed 185 fF. The HD3 bench now caps the step at 0.25 ns, and the AC bench prints the rotator's largest gain from 1 MHz to 2 GHz.
+
+## HD3 read the couplings' settling
+
+A single-bin DFT with a rectangular window over 2 us after 0.6 us gave 62 dB in a state where the same window after 7 us gave 72 dB and a Hann window gave 74 dB after 0.4 us and after 7 us alike. The couplings settle with about 1.4 us from the start of the sine, and the rectangular window read that tail as distortion. Several early driver comparisons inside the rotator carried this error, and the decisions were checked again on decks with an ideal gate source. The HD3 bench now uses a Hann window over five periods.
+
+## Rotator noise over its budget
+
+Not fixed. The rotator gives 7.2 nV/rtHz referred to the VGA input at code 8 in state 0, against 4 nV/rtHz (rotator_noise at tt). The a lattices' resistors at 15 kOhm give 4.7 on their own, and the drivers, the output stage and the couplings about 5.4.
