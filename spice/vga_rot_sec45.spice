@@ -1,8 +1,8 @@
 * vga_rot_sec45
 .subckt vga_rot_sec45 dp dn outp outn sela selb trim0b trim1b trim2b vdda vss
 * LATTICE A
-* 15 kOhm, the lower end of the range that the drivers' current allows, because the a paths
-* carry most of the rotator's noise
+* 15 kOhm. The a paths carry most of the rotator's noise, so they take the lower R, and
+* 10 kOhm raised the drivers' peak current from 32 to 41 uA.
 XRap dp ap vss rppd w=1u l=58.1u
 XRan dn an vss rppd w=1u l=58.1u
 * Cross capacitors of 1.369 pF at the nominal trim code 3, wRC = tan(33.75) corrected for the
@@ -56,8 +56,8 @@ XWbp bp vss cparasitic c=5f
 XWbn bn vss cparasitic c=5f
 
 * SELECT PAIR
-* 20 um keeps the on resistance near 300 Ohm, so its noise stays under 2 nV/rtHz, for about 25 fF
-* of junction on the lattice outputs
+* 20 um puts the on resistance near 400 Ohm, 2.6 nV/rtHz a side in series with the next gate.
+* A 4 um pair gave 5.9 nV/rtHz.
 XSap outp sela ap vdda sg13_lv_pmos w=20u l=0.13u ng=2
 XSan outn sela an vdda sg13_lv_pmos w=20u l=0.13u ng=2
 XSbp outp selb bp vdda sg13_lv_pmos w=20u l=0.13u ng=2

@@ -160,7 +160,7 @@ The first rotator, with plain PMOS followers as drivers and output stage, had a 
 
 ## Unequal a and b paths lost unequal gain
 
-With R_b twice R_a, the common load on a section's output (select junctions, coupling, wire) cost each b path 0.09 to 0.14 dB more than its a path, for 0.10 dB rms over the states. A MIM capacitor of 12 to 29 fF on each a output now gives the a path the same share, and the gain spread reads 0.0001 dB rms. The capacitors were sized again with it.
+With R_b twice R_a (10 and 20 kOhm at the time), the common load on a section's output (select junctions, coupling, wire) cost each b path 0.09 to 0.14 dB more than its a path, for 0.10 dB rms over the states. A MIM capacitor of 19 to 35 fF on each a output now gives the a path the same share, and the gain spread reads 0.0001 dB rms. The capacitors were sized again with it.
 
 ## Flipped follower distorted into the lattices
 

@@ -37,11 +37,11 @@ Lattice values at the nominal trim code. The a paths carry most of the noise and
 
 | Section | R_a | C_a | R_b | C_b | extra load on a |
 |---|---|---|---|---|---|
-| 90 | 15 kOhm | 0.842 pF | 20 kOhm | 3.838 pF | 12 fF |
-| 45 | 15 kOhm | 1.380 pF | 20 kOhm | 2.367 pF | 24 fF |
-| 22.5 | 15 kOhm | 1.708 pF | 20 kOhm | 1.924 pF | 29 fF |
+| 90 | 15 kOhm | 0.830 pF | 20 kOhm | 3.831 pF | 19 fF |
+| 45 | 15 kOhm | 1.369 pF | 20 kOhm | 2.358 pF | 30 fF |
+| 22.5 | 15 kOhm | 1.696 pF | 20 kOhm | 1.915 pF | 35 fF |
 
-- The common output load (select junctions, the coupling, wire) costs the b path twice the gain of the a path, because its R is twice as large relative to its load. A small MIM capacitor on each a output equalises the two, which took the gain spread from 0.10 dB rms to zero.
+- The common output load (select junctions, the coupling, wire) costs each path gain in proportion to its R, so the b path loses more. A small MIM capacitor on each a output equalises the two, which took the gain spread from 0.10 dB rms to zero.
 - Each cross capacitor is a fixed part of 0.814 and trim bits of 0.062, 0.124 and 0.247 of its value at code 3, which is exact at tt. The codes run from 0.81 to 1.25 of that value in steps of 6.2 %, so they cover RC from 0.80 to 1.23 of typical, and rppd with cmim spans 0.81 to 1.21. The bit switches are PMOS on the driver side, 3 um per 100 fF.
 - The drivers are class AB flipped followers. The follower is a PMOS at 40 uA with its n-well on its source, and its drain drives the NMOS pull-down directly and the PMOS pull-up through a floating pair. Two replica stacks in vga_rot_bias set the output devices to 60 and 20 uA at rest. A 38 fF Miller capacitor on the pull-up gate keeps the loop from ringing.
 - The driver's output impedance is 26 to 28 Ohm a side at 5 MHz, against the 3 % limit of 93 to 112 Ohm for these sections. The peak section currents at full scale are 27 to 32 uA, against 67 uA of standing current a side.
