@@ -1,7 +1,7 @@
 * vga_rot_output
 .subckt vga_rot_output inp inn outp outn srcp srcn vbp vbn vbna vbpa vdda vss
 * The driver's class AB follower with its source taken through a divider, so the stage has a gain
-* of about 1.33 and the rotator ends near 0 dB. The divider's middle resistor sits between the two
+* of about 1.3 and the rotator ends near 0 dB. The divider's middle resistor sits between the two
 * sides and carries no common-mode current.
 
 * P SIDE
