@@ -35,7 +35,7 @@ XI6 therm6 c6 vddd 0 sg13g2_inv_1
 XI7 therm7 c7 vddd 0 sg13g2_inv_1
 
 * TRIM
-.param trim=4
+.param trim=3
 Vt0 t0 0 {(floor(trim / 1) - 2 * floor(trim / 2)) > 0.5 ? 0 : vdd}
 XIT0 trim0 t0 vddd 0 sg13g2_inv_1
 Vt1 t1 0 {(floor(trim / 2) - 2 * floor(trim / 4)) > 0.5 ? 0 : vdd}

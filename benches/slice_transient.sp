@@ -84,7 +84,7 @@ Rst6 0 step_clocks6 1k
 Rst7 0 step_clocks7 1k
 
 * PHASE WORD
-* states 0, 5, 10 and 15 on channels 0 to 3, every channel enabled, trim 4,
+* states 0, 5, 10 and 15 on channels 0 to 3, every channel enabled, trim 3 (nominal),
 * sent from phase3's most significant bit to trim's least
 Vsdi sdi0 0 pwl(0 0
 + {first_bit + 0 * clock_period - clock_period / 2} 0 {first_bit + 0 * clock_period - clock_period / 2 + edge} {vdd}
@@ -107,9 +107,9 @@ Vsdi sdi0 0 pwl(0 0
 + {first_bit + 17 * clock_period - clock_period / 2} {vdd} {first_bit + 17 * clock_period - clock_period / 2 + edge} {vdd}
 + {first_bit + 18 * clock_period - clock_period / 2} {vdd} {first_bit + 18 * clock_period - clock_period / 2 + edge} {vdd}
 + {first_bit + 19 * clock_period - clock_period / 2} {vdd} {first_bit + 19 * clock_period - clock_period / 2 + edge} {vdd}
-+ {first_bit + 20 * clock_period - clock_period / 2} {vdd} {first_bit + 20 * clock_period - clock_period / 2 + edge} {vdd}
-+ {first_bit + 21 * clock_period - clock_period / 2} {vdd} {first_bit + 21 * clock_period - clock_period / 2 + edge} 0
-+ {first_bit + 22 * clock_period - clock_period / 2} 0 {first_bit + 22 * clock_period - clock_period / 2 + edge} 0
++ {first_bit + 20 * clock_period - clock_period / 2} {vdd} {first_bit + 20 * clock_period - clock_period / 2 + edge} 0
++ {first_bit + 21 * clock_period - clock_period / 2} 0 {first_bit + 21 * clock_period - clock_period / 2 + edge} {vdd}
++ {first_bit + 22 * clock_period - clock_period / 2} {vdd} {first_bit + 22 * clock_period - clock_period / 2 + edge} {vdd}
 + )
 Rsdi sdi0 sdi 1k
 Csdi sdi 0 0.2p

@@ -1,6 +1,6 @@
 // Slice controller holding the gain sequencer and the phase, enable and trim shift register.
 module vga_slice_ctrl #(
-    parameter logic [2:0] NOMINAL_TRIM = 3'd4    // the rotator's untrimmed RC
+    parameter logic [2:0] NOMINAL_TRIM = 3'd3    // the rotator's untrimmed RC
 ) (
     input  logic       clk, rst_n, start,
     input  logic [3:0] start_code,

@@ -7,7 +7,7 @@ module ctrl_check;
     localparam int  TOP = 8;
     localparam int  WALK_CLOCKS = 8;
     localparam int  WORD_BITS = 23;
-    localparam logic [2:0] NOMINAL_TRIM = 3'd4;
+    localparam logic [2:0] NOMINAL_TRIM = 3'd3;
     localparam int  RANDOM_WORDS = 60;
     localparam int  RANDOM_EVENTS = 300;
     localparam int  RAMP_CLOCKS = 40;            // start_code 1, step_clocks 4 reaches the top on clock 36
