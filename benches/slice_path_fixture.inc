@@ -2,6 +2,7 @@
 .include $ROOT/spice/vga_cell.spice
 .include $ROOT/spice/vga_core.spice
 .include $ROOT/spice/vga_analog.spice
+.include $ROOT/spice/vga_rotator.spice
 .include $ROOT/spice/vga_slice.spice
 
 .include $ROOT/benches/slice_sources.inc

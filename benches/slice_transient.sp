@@ -2,6 +2,7 @@ reechogain slice transient: four channels at four loaded states through the whol
 .include $ROOT/spice/vga_cell.spice
 .include $ROOT/spice/vga_core.spice
 .include $ROOT/spice/vga_analog.spice
+.include $ROOT/spice/vga_rotator.spice
 .include $ROOT/spice/vga_slice.spice
 .include $ROOT/benches/slice_ctrl_cosim.inc
 

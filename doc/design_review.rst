@@ -266,3 +266,65 @@ Review of the built channel
      - ``codes`` at every corner prints bandwidth_mhz at every code; rows
        gain_step_error_mismatch, phase_spread_mismatch,
        input_offset_extremes and gain_mismatch_extremes
+
+Four-channel slice plan
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each lattice output carries C_L to ground (select switch, coupling
+       plate, gate, wire). At R = 20 kOhm, 20 fF shortens the steps and puts
+       the rms phase error at 0.55 deg against 0.5, and no RC trim removes it.
+     - blocks slice_phase_rms and slice_phase_worst
+     - C_a and C_b found by simulating the whole rotator with its real
+       lattice loads at typical, so each step is exact at 5 MHz; a small MIM
+       on each a output equalises the a and b gains; R_a 15 kOhm, R_b 20 kOhm
+     - slice_phase_rms and slice_phase_worst at tt (``slice_ac``); the C_L
+       sweep of ``rotator_load`` at tt, recorded in doc/rotator.md (about
+       0.016 deg rms a femtofarad)
+   * - S2
+     - One side of a section loads its driver with about R/4.9, not R, so
+       followers lose 6 to 9 dB over the rotator and swing a large part of
+       their bias.
+     - blocks the 0.4 Vpp full scale and the slice's HD3
+     - class AB flipped-follower drivers of about 27 Ohm against a 3 % limit
+       of 93 to 112 Ohm, with 67 uA standing a side against a 32 uA peak, and
+       an output stage with a gain of 1.3
+     - rotator_hd3; slice_gain_rms, slice_gain_step_error and
+       slice_phase_spread through the rotator (``slice_ac``); the channel's
+       buffer drives the rotator in every slice bench
+   * - S3
+     - The lattices' own noise at the all-a states puts the slice near
+       8.4 nV/rtHz against 8.0.
+     - blocks slice_noise
+     - budget taken at state 0 (every path a) through the real gain; R_a
+       lower than R_b. Not met yet: the rotator adds 7.2 nV/rtHz referred to
+       the VGA input against 4 (doc/failures.md)
+     - slice_noise at state 0 with its largest contributors listed
+       (``noise_post.py``); the miss stands in signoff/pending
+   * - S4
+     - The level ladder draws current whatever iref does and the rotator's
+       bias is not tied to the channel's reference, so a disabled channel
+       cannot reach 1 uA; the word needs 23 bits with the enable bits.
+     - blocks the disabled-current row
+     - each channel's reference and its rotator's bias come from one group of
+       copies in vga_slice_bias; the word is 23 bits with four enable bits;
+       the ladder switch and the pull-downs come with channel enable
+     - slice_ctrl_bench checks all 23 bits; the disabled-current row comes
+       with channel enable (signoff/pending)
+   * - S5
+     - While disabled the buffer output drifts, and each AC coupling passes the
+       step on, adding 3 to 5 us to the wake-up.
+     - blocks the wake-up row
+     - every coupling's bias resistor is shorted while the rotator's en is
+       low; the buffer hold comes with channel enable
+     - the enable-to-settled bench comes with channel enable
+       (signoff/pending)

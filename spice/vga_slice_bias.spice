@@ -1,9 +1,11 @@
 * vga_slice_bias
 .subckt vga_slice_bias iref iref0 iref1 iref2 iref3 ibias0 ibias1 ibias2 ibias3 vdda vss
 * INPUT MIRROR
-* the slice's 10 uA into a diode of the channel's reference unit, copied once into a PMOS master
-XMN0 iref iref vss vss sg13_lv_nmos w=40u l=2u ng=4
-XMN1 pgate iref vss vss sg13_lv_nmos w=40u l=2u ng=4
+* The slice's 10 uA is copied once into a PMOS master. 4/8 runs in moderate inversion, with its drain
+* 0.17 V above the diode's, and gives 10.25 uA at tt. A 40/2 pair in weak inversion gave 13.2 uA, because
+* its output drain sat 0.46 V above the diode's, and every channel's currents rose with it.
+XMN0 iref iref vss vss sg13_lv_nmos w=4u l=8u
+XMN1 pgate iref vss vss sg13_lv_nmos w=4u l=8u
 
 * PMOS MASTER
 * 20/2 stays near weak inversion at 10 uA, so a copy keeps its current with the channel's iref pin
