@@ -10,7 +10,7 @@ reechogain slice transient: four channels at four loaded states through the whol
 * The four channels with their rotators are about 1,600 MOS devices, and the run's time goes into their
 * evaluation at every time point. KLU took a fifth of Sparse 1.3's time on the first microsecond. reltol=1e-3
 * and trtol=7 (set in the control section, where xtrtol keeps XSPICE from lowering it to 1) took the whole run
-* from 577 s to about 350 s, with the same phase error and supply power as at reltol=1e-4 and trtol=1.
+* from 577 s to about 355 s, with the same phase error and supply power as at reltol=1e-4 and trtol=1.
 .options method=gear reltol=1e-3 klu
 
 * STIMULUS TIMES

@@ -2,6 +2,8 @@
 
 reechogain is a stepped time-gain-compensation VGA for one ultrasound receive channel on IHP SG13G2. It gives eight gain codes from 0 to 18 dB at 5 MHz, and its phase does not move when the code changes, so a delay-and-sum beamformer sees matched channels while the gain ramps through an echo.
 
+Beside the channel stands a four-channel slice. Each channel is followed by an all-pass ladder phase rotator of 16 states 22.5 degrees apart, one sequencer ramps the four gains together, and one shift register sets each channel's phase state and enable and the slice's RC trim. A delay-and-sum beamformer steers with the rotators at 5 MHz while the gain ramps. The slice is a first cut, judged at tt on its schematic (see Four-channel slice).
+
 The gain is set by counting matched transconductor halves. Each of the eight unit cells holds two degenerated NMOS half-pairs, A and B, each followed by a quad of cascode switches. Half A always steers straight into the summing nodes. Half B steers straight when its cell is on and crossed when it is off, so an off cell cancels itself. Every tail, switch and junction stays on the summing nodes at every code, and the node's current, capacitance and common-mode operating point do not depend on the code. Code 0 mutes the channel with all currents unchanged.
 
 ```
@@ -18,6 +20,46 @@ The gain is set by counting matched transconductor halves. Each of the eight uni
 G(N) = N * Gm_side * R_eff * A_buf, so G(N)/G(8) = N/8.
 
 The stack from vss is a cascoded tail, the degeneration, the input device, the cascode switch, the summing node with its swing, and the PMOS load. At 1.14 V it has little headroom to spare, so every stack device runs near weak inversion, where its Vdsat is close to its floor. One rppd ladder from vdda sets the tail level, the input drain level and vocm as ratios of the supply, placed so that the devices share the headroom evenly at 1.14 V and 70 C. Replica columns at the real current densities stand on the taps. vcmi is the gate of a replica input device and degeneration on the tail tap, so an input held at vcmi puts the real tails on the tap. An amplifier sets vdrv, the on-gate rail of every switch, so that a replica switch's source sits on the drain level. The drivers and the always-on A halves share vdrv, so no gate offset enters A - B. The operating point at every corner and crossing, with each stack device's margin, is in `doc/operating_point.md` (`make op-table`).
+
+## Four-channel slice
+
+```
+ iref --> [slice bias: a reference copy and a rotator bias copy for each channel]
+ in0 --> [vga_analog 0] --> [flip 180] --> [90] --> [45] --> [22.5] --> [output stage] --> out0 (2 pF a side)
+ in1 ... in3: the same
+ clk, rst_n, start, start_code, step_clocks --> [vga_slice_ctrl: sequencer] --> therm[7:0] to all four channels
+ sdi, load --> [vga_slice_ctrl: 23-bit shift register] --> phase[3:0] and enable for each channel, trim[2:0]
+```
+
+Each section of the rotator (`spice/vga_rot_*.spice`, `doc/rotator.md`) holds two first-order lattices, a and b, on one low-impedance driver in every state, at wRC = tan(45 - t/4) and tan(45 + t/4), so a step has no first-order error in RC or frequency. A select pair passes a or b on, the flip is a pass quad, and every driver is AC-coupled with a switch that shorts its bias resistor while the channel's enable is low. An output stage with a gain of 1.3 drives 2 pF a side at about 0.88 V common mode. The controller (`rtl/vga_slice_ctrl.sv`) holds the channel's sequencer unchanged and a 23-bit register, sent from phase3's most significant bit to trim's least, that takes effect on the first clock edge after load falls. The slice's bias (`spice/vga_slice_bias.spice`) copies the one 10 uA iref into a reference for each channel and a bias for its rotator.
+
+| Port | Dir | Level | Function |
+|---|---|---|---|
+| inp0..3, inn0..3, vcmi0..3 | in, out | as the channel's | four channel inputs and their common-mode references |
+| outp0..3, outn0..3 | out | common mode about 0.88 V at tt | rotator outputs into 2 pF a side, 0.4 Vpp differential full scale |
+| iref | in | 10 uA | one reference for the slice |
+| clk, rst_n, start, start_code[3:0], step_clocks[7:0], at_top | | as the channel's | the shared gain ramp |
+| sdi, load | in | | sdi shifts in on rising clk edges while load is high; the word takes effect on the first edge after load falls |
+| vdda, vddd, vss | supply | 1.14 to 1.26 V | |
+
+Every slice figure below is from `signoff run signoff/slice.toml` in CI_RUN, at tt on the schematic: the channels' core, load and buffer are their extractions as in the channel's configuration, and the rotators, the slice bias and the controller's output buffers are schematics. The controller runs in d_cosim in the transient. Every row is the project's own and is judged at tt only in this first cut, and signoff/pending lists the other corners.
+
+| Row | Limit | tt | Status |
+|---|---|---|---|
+| slice_phase_rms (deg) | at most 0.5 | SLICE_slice_phase_rms | SLICESTATUS_slice_phase_rms |
+| slice_phase_worst (deg) | at most 1.0 | SLICE_slice_phase_worst | SLICESTATUS_slice_phase_worst |
+| slice_band_rms (deg, 4.5 and 5.5 MHz) | at most 1.0 | SLICE_slice_band_rms | SLICESTATUS_slice_band_rms |
+| slice_gain_rms (dB) | at most 0.1 | SLICE_slice_gain_rms | SLICESTATUS_slice_gain_rms |
+| rotator_hd3 (dB rejection, one rotator) | at least 60 | SLICE_rotator_hd3 | SLICESTATUS_rotator_hd3 |
+| slice_gain_step_error (dB, states 0 and 15) | at most 0.2 | SLICE_slice_gain_step_error | SLICESTATUS_slice_gain_step_error |
+| slice_phase_spread (deg, states 0 and 15) | at most 1.0 | SLICE_slice_phase_spread | SLICESTATUS_slice_phase_spread |
+| slice_noise (nV/rtHz, state 0) | at most 8 | SLICE_slice_noise | SLICESTATUS_slice_noise |
+| slice_power (mW) | at most 9.0 | SLICE_slice_power | SLICESTATUS_slice_power |
+| slice_crosstalk (dB, AC) | at most -60 | SLICE_slice_crosstalk | SLICESTATUS_slice_crosstalk |
+| slice_transient (deg, four loaded states through the ramp) | at most 2.0 | SLICE_slice_transient | SLICESTATUS_slice_transient |
+| slice_ctrl_bench (failures, RTL and netlist) | 0 | SLICE_slice_ctrl_bench | SLICESTATUS_slice_ctrl_bench |
+
+slice_noise misses because the rotator adds 7.2 nV/rtHz referred to the VGA input against its budget of 4, and it stands in signoff/pending. The crosstalk figure is from AC, where the differential channels pass almost nothing into the shared supplies, so it says little about large-signal coupling. The planted faults (two section selects exchanged in channel 0, the shift register slipped by one bit) fail slice_phase_rms and slice_ctrl_bench. Not built yet: the corners with the trim search, slice_match, channel enable with its disabled-current and wake-up rows. The slice transient takes about six minutes of CPU, over the five that a bench should take (doc/failures.md).
 
 ## Ports
 
@@ -148,7 +190,7 @@ and the tests:
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
-| rtl/, synth/ | the sequencer and its synthesis to sg13g2_stdcell |
+| rtl/, synth/ | the sequencer, the slice controller and their synthesis to sg13g2_stdcell |
 | layout/ | the Magic scripts of the drawn core, load and buffer, the core's centroid file and the finger merge |
 | flow/ | the sequencer's OpenROAD flow script, constraints and measurement |
 | benches/ | ngspice decks and their post scripts, the model's block decks, the sequencer's testbenches, the datasheet's sweeps |

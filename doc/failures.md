@@ -177,3 +177,11 @@ A single-bin DFT with a rectangular window over 2 us after 0.6 us gave 62 dB in 
 ## Rotator noise over its budget
 
 Not fixed. The rotator gives 7.2 nV/rtHz referred to the VGA input at code 8 in state 0, against 4 nV/rtHz (rotator_noise at tt). The a lattices' resistors at 15 kOhm give 4.7 on their own, and the drivers, the output stage and the couplings about 5.4.
+
+## Slice bias copies 32 % high
+
+The first slice drew 10.9 mW at tt against 9.0 (slice_power). Its input mirror was a 40/2 pair of the channel's reference unit, which runs in weak inversion at 10 uA (Vgs 0.22 V). The copy's drain sat 0.46 V above the diode's, and drain-induced barrier lowering gave 13.2 uA for 10 uA, so every channel and rotator ran 32 % high. A 4/8 pair in moderate inversion gives 10.25 uA, and the slice's static analog current fell from 9.10 to 7.28 mA.
+
+## Slice transient over five minutes
+
+The slice transient first took 577 s of CPU at tt for 8.4 us. About 1,600 MOS devices are evaluated at every time point, Sparse 1.3 was slow on the four channels' matrix, and XSPICE's d_cosim lowers trtol to 1. KLU cut the first microsecond from 190 s to 38 s. reltol=1e-3 and trtol=7 (set through xtrtol) brought the whole run to about 355 s with the same phase error (0.165 degrees) and power. Dwells of 650 ns with 200 ns of settling would have saved another 15 %, but the phase error rose to 0.87 degrees, and its cause was not looked into. The run stays over five minutes. The rotator's 153 MOS devices, most of them trim and select switches, are the next place to look.
