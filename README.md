@@ -42,22 +42,22 @@ Each section of the rotator (`spice/vga_rot_*.spice`, `doc/rotator.md`) holds tw
 | sdi, load | in | | sdi shifts in on rising clk edges while load is high; the word takes effect on the first edge after load falls |
 | vdda, vddd, vss | supply | 1.14 to 1.26 V | |
 
-Every slice figure below is from `signoff run signoff/slice.toml` in CI_RUN, at tt on the schematic: the channels' core, load and buffer are their extractions as in the channel's configuration, and the rotators, the slice bias and the controller's output buffers are schematics. The controller runs in d_cosim in the transient. Every row is the project's own and is judged at tt only in this first cut, and signoff/pending lists the other corners.
+Every slice figure below is from `signoff run signoff/slice.toml` in the CI run on a clean clone of commit 51c324e (`bash .ci/run` with HOME unset, 971 s, SIGNOFF OPEN with slice_noise the only open row), at tt on the schematic: the channels' core, load and buffer are their extractions as in the channel's configuration, and the rotators, the slice bias and the controller's output buffers are schematics. The controller runs in d_cosim in the transient. Every row is the project's own and is judged at tt only in this first cut, and signoff/pending lists the other corners.
 
 | Row | Limit | tt | Status |
 |---|---|---|---|
-| slice_phase_rms (deg) | at most 0.5 | SLICE_slice_phase_rms | SLICESTATUS_slice_phase_rms |
-| slice_phase_worst (deg) | at most 1.0 | SLICE_slice_phase_worst | SLICESTATUS_slice_phase_worst |
-| slice_band_rms (deg, 4.5 and 5.5 MHz) | at most 1.0 | SLICE_slice_band_rms | SLICESTATUS_slice_band_rms |
-| slice_gain_rms (dB) | at most 0.1 | SLICE_slice_gain_rms | SLICESTATUS_slice_gain_rms |
-| rotator_hd3 (dB rejection, one rotator) | at least 60 | SLICE_rotator_hd3 | SLICESTATUS_rotator_hd3 |
-| slice_gain_step_error (dB, states 0 and 15) | at most 0.2 | SLICE_slice_gain_step_error | SLICESTATUS_slice_gain_step_error |
-| slice_phase_spread (deg, states 0 and 15) | at most 1.0 | SLICE_slice_phase_spread | SLICESTATUS_slice_phase_spread |
-| slice_noise (nV/rtHz, state 0) | at most 8 | SLICE_slice_noise | SLICESTATUS_slice_noise |
-| slice_power (mW) | at most 9.0 | SLICE_slice_power | SLICESTATUS_slice_power |
-| slice_crosstalk (dB, AC) | at most -60 | SLICE_slice_crosstalk | SLICESTATUS_slice_crosstalk |
-| slice_transient (deg, four loaded states through the ramp) | at most 2.0 | SLICE_slice_transient | SLICESTATUS_slice_transient |
-| slice_ctrl_bench (failures, RTL and netlist) | 0 | SLICE_slice_ctrl_bench | SLICESTATUS_slice_ctrl_bench |
+| slice_phase_rms (deg) | at most 0.5 | 0.015 | met |
+| slice_phase_worst (deg) | at most 1.0 | 0.024 | met |
+| slice_band_rms (deg, 4.5 and 5.5 MHz) | at most 1.0 | 0.364 | met |
+| slice_gain_rms (dB) | at most 0.1 | 0.0002 | met |
+| rotator_hd3 (dB rejection, one rotator) | at least 60 | 62.6 | met |
+| slice_gain_step_error (dB, states 0 and 15) | at most 0.2 | 0.000008 | met |
+| slice_phase_spread (deg, states 0 and 15) | at most 1.0 | 0.00003 | met |
+| slice_noise (nV/rtHz, state 0) | at most 8 | 9.80 | missed, in signoff/pending |
+| slice_power (mW) | at most 9.0 | 8.75 | met |
+| slice_crosstalk (dB, AC) | at most -60 | -234 | met |
+| slice_transient (deg, four loaded states through the ramp) | at most 2.0 | 0.161 | met |
+| slice_ctrl_bench (failures, RTL and netlist) | 0 | 0 | met |
 
 slice_noise misses because the rotator adds 7.2 nV/rtHz referred to the VGA input against its budget of 4, and it stands in signoff/pending. The crosstalk figure is from AC, where the differential channels pass almost nothing into the shared supplies, so it says little about large-signal coupling. The planted faults (two section selects exchanged in channel 0, the shift register slipped by one bit) fail slice_phase_rms and slice_ctrl_bench. Not built yet: the corners with the trim search, slice_match, channel enable with its disabled-current and wake-up rows. The slice transient takes about six minutes of CPU, over the five that a bench should take (doc/failures.md).
 
@@ -79,7 +79,7 @@ slice_noise misses because the rotator adds 7.2 nV/rtHz referred to the VGA inpu
 
 ## Results
 
-Every figure below is from `bash .ci/run` on a clean clone of commit b976bc0 with HOME unset, the run that CI makes (559 s on 8 cores, all four configurations SIGNOFF PASS). The drawn core, load and buffer are simulated from their extractions (Magic's netlists with their fingers merged, see Drawn blocks), and the bias and drivers from their schematics with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves and the figures that are not rows.
+Every figure below is from `bash .ci/run` on a clean clone of commit b976bc0 with HOME unset, the run that CI makes (559 s on 8 cores, all four configurations SIGNOFF PASS). The CI run on commit 51c324e, which adds the slice, gave the same figure for every row of the channel's four configurations. The drawn core, load and buffer are simulated from their extractions (Magic's netlists with their fingers merged, see Drawn blocks), and the bias and drivers from their schematics with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves and the figures that are not rows.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
