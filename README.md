@@ -189,11 +189,11 @@ and the tests:
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, hand-written subcircuits |
+| spice/ | one block a file, hand-written subcircuits of the channel, the rotator and the slice |
 | rtl/, synth/ | the sequencer, the slice controller and their synthesis to sg13g2_stdcell |
 | layout/ | the Magic scripts of the drawn core, load and buffer, the core's centroid file and the finger merge |
 | flow/ | the sequencer's OpenROAD flow script, constraints and measurement |
 | benches/ | ngspice decks and their post scripts, the model's block decks, the sequencer's testbenches, the datasheet's sweeps |
-| python/reechogain/ | the sine fit, dwell measurement, model, gradient check, beamforming and flow report parsers |
+| python/reechogain/ | the sine fit, dwell and settling measurements, the slice's state phase, model, gradient check, beamforming, the Icarus bench runner and flow report parsers |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure log, operating point, crossings, beamforming, plots |
