@@ -3,11 +3,11 @@ reechogain slice controller in d_cosim loading one word during a ramp
 
 * STIMULUS TIMES
 * Rising clock edges fall on every multiple of the period, and inputs change on falling edges. start is high
-* across the edge at 0.25 us. The word shifts in on the 23 edges from 0.35 us and is taken at 1.5 us, while
+* across the edge at 0.25 us. The word shifts in on the 24 edges from 0.35 us and is taken at 1.55 us, while
 * the ramp from code 2 steps every 4 clocks from 0.85 us to 1.85 us.
 .param clock_period=50n edge=1n
 .param release_time=0.1u start_time=0.21u pulse_width=50n
-.param load_time=0.325u load_end=1.475u
+.param load_time=0.325u load_end=1.525u
 .param early_time=1.4u late_time=2.0u stop_time=2.1u
 .csparam half_supply={vdd / 2} early_time={early_time} late_time={late_time} stop_time={stop_time}
 
@@ -44,14 +44,14 @@ Rst6 0 step_clocks6 1k
 Rst7 0 step_clocks7 1k
 
 * SHIFT WORD
-* 1011 0110 1101 0010 1010 011: phase3 11, phase2 6, phase1 13, phase0 2, enable 1010, trim 3
+* 1011 0110 1101 0010 1010 0011: phase3 11, phase2 6, phase1 13, phase0 2, enable 1010, trim 3
 Vload load0 0 pwl(0 0 {load_time} 0 {load_time + edge} {vdd} {load_end} {vdd} {load_end + edge} 0)
 Rload load0 load 1k
 Cload load 0 0.2p
 Vsdi sdi0 0 pwl(0 0 325n 0 326n {vdd} 375n {vdd} 376n 0 425n 0 426n {vdd} 525n {vdd} 526n 0 575n 0 576n {vdd}
 + 675n {vdd} 676n 0 725n 0 726n {vdd} 825n {vdd} 826n 0 875n 0 876n {vdd} 925n {vdd} 926n 0 1025n 0 1026n {vdd}
-+ 1075n {vdd} 1076n 0 1125n 0 1126n {vdd} 1175n {vdd} 1176n 0 1225n 0 1226n {vdd} 1275n {vdd} 1276n 0 1375n 0
-+ 1376n {vdd})
++ 1075n {vdd} 1076n 0 1125n 0 1126n {vdd} 1175n {vdd} 1176n 0 1225n 0 1226n {vdd} 1275n {vdd} 1276n 0 1425n 0
++ 1426n {vdd})
 Rsdi sdi0 sdi 1k
 Csdi sdi 0 0.2p
 
@@ -61,7 +61,7 @@ XCTRL clk rst_n start start_code0 start_code1 start_code2 start_code3
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 at_top
 + phase0_0 phase0_1 phase0_2 phase0_3 phase1_0 phase1_1 phase1_2 phase1_3
 + phase2_0 phase2_1 phase2_2 phase2_3 phase3_0 phase3_1 phase3_2 phase3_3
-+ enable0 enable1 enable2 enable3 trim0 trim1 trim2 vddd 0 vga_slice_ctrl
++ enable0 enable1 enable2 enable3 trim0 trim1 trim2 trim3 vddd 0 vga_slice_ctrl
 
 * OUTPUT LOADS
 * about one driver input each
@@ -97,20 +97,21 @@ Ce3 enable3 0 10f
 Cr0 trim0 0 10f
 Cr1 trim1 0 10f
 Cr2 trim2 0 10f
+Cr3 trim3 0 10f
 
 .control
 set num_threads=1
 tran 0.2n $&stop_time
 
 * WORD ON THE OUTPUTS
-* Bits in word order, most significant first. Before the taking edge the outputs hold the reset word (trim 4),
+* Bits in word order, most significant first. Before the taking edge the outputs hold the reset word (trim 8),
 * after it the shifted word.
-compose reset_word values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0
-compose shifted_word values 1 0 1 1 0 1 1 0 1 1 0 1 0 0 1 0 1 0 1 0 0 1 1
+compose reset_word values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0
+compose shifted_word values 1 0 1 1 0 1 1 0 1 1 0 1 0 0 1 0 1 0 1 0 0 0 1 1
 let early_errors = 0
 let late_errors = 0
 let index = 0
-foreach node phase3_3 phase3_2 phase3_1 phase3_0 phase2_3 phase2_2 phase2_1 phase2_0 phase1_3 phase1_2 phase1_1 phase1_0 phase0_3 phase0_2 phase0_1 phase0_0 enable3 enable2 enable1 enable0 trim2 trim1 trim0
+foreach node phase3_3 phase3_2 phase3_1 phase3_0 phase2_3 phase2_2 phase2_1 phase2_0 phase1_3 phase1_2 phase1_1 phase1_0 phase0_3 phase0_2 phase0_1 phase0_0 enable3 enable2 enable1 enable0 trim3 trim2 trim1 trim0
   meas tran early_level find v($node) at=$&early_time
   meas tran late_level find v($node) at=$&late_time
   let early_errors = early_errors + ((early_level gt half_supply) ne reset_word[index])

@@ -1,6 +1,6 @@
 // Slice controller holding the gain sequencer and the phase, enable and trim shift register.
 module vga_slice_ctrl #(
-    parameter logic [2:0] NOMINAL_TRIM = 3'd3    // the rotator's untrimmed RC
+    parameter logic [3:0] NOMINAL_TRIM = 4'd8    // the rotator's untrimmed RC
 ) (
     input  logic       clk, rst_n, start,
     input  logic [3:0] start_code,
@@ -10,13 +10,13 @@ module vga_slice_ctrl #(
     output logic       at_top,
     output logic [3:0] phase0, phase1, phase2, phase3,
     output logic [3:0] enable,
-    output logic [2:0] trim
+    output logic [3:0] trim
 );
 
     // WORD ORDER
-    // The word is sent most significant bit first, so the first bit shifted in ends in bit 22.
-    //   [22:19] phase3   [18:15] phase2   [14:11] phase1   [10:7] phase0   [6:3] enable[3:0]   [2:0] trim
-    localparam int WORD_BITS = 23;
+    // The word is sent most significant bit first, so the first bit shifted in ends in bit 23.
+    //   [23:20] phase3   [19:16] phase2   [15:12] phase1   [11:8] phase0   [7:4] enable[3:0]   [3:0] trim
+    localparam int WORD_BITS = 24;
 
     logic [WORD_BITS-1:0] word;
     logic                 loading;             // load as sampled on the last rising edge
@@ -38,6 +38,8 @@ module vga_slice_ctrl #(
         end
 
     // OUTPUT REGISTERS
+    // rst_n is the power-on reset of the word as well as of the gain code, so it disables every channel. A
+    // line's mute between echoes is a start with start_code 0 and step_clocks 0, which leaves the word alone.
     // The word is taken on the first rising edge that samples load low, so every output bit changes on one
     // edge and a load while the sequencer ramps touches none of its inputs.
     always_ff @(posedge clk or negedge rst_n)

@@ -6,8 +6,9 @@ module ctrl_check;
     localparam time CHECK_DELAY = 10ns;          // after each rising edge
     localparam int  TOP = 8;
     localparam int  WALK_CLOCKS = 8;
-    localparam int  WORD_BITS = 23;
-    localparam logic [2:0] NOMINAL_TRIM = 3'd3;
+    localparam int  WORD_BITS = 24;
+    localparam logic [WORD_BITS-1:0] RESET_WORD = 24'h000008;   // phases 0, channels disabled, trim 8
+    localparam logic [WORD_BITS-1:0] LOADED_WORD = 24'hB6D2F3;  // every field away from its reset value
     localparam int  RANDOM_WORDS = 60;
     localparam int  RANDOM_EVENTS = 300;
     localparam int  RAMP_CLOCKS = 40;            // start_code 1, step_clocks 4 reaches the top on clock 36
@@ -24,7 +25,7 @@ module ctrl_check;
     logic       at_top;
     logic [3:0] phase0, phase1, phase2, phase3;
     logic [3:0] enable;
-    logic [2:0] trim;
+    logic [3:0] trim;
 
     int    failures = 0;
     int    checks = 0;
@@ -89,12 +90,12 @@ module ctrl_check;
         end
 
     // SHIFT REGISTER MODEL
-    // Every bit shifted in since reset is kept in order. A word takes the last 23 of them, oldest first, with
+    // Every bit shifted in since reset is kept in order. A word takes the last 24 of them, oldest first, with
     // zeros where fewer have come.
     bit   history[$];
     logic model_loading = 1'b0;
     logic [WORD_BITS-1:0] model_word = '0;
-    logic [WORD_BITS-1:0] model_applied = '0;    // the word on the outputs, trim nominal after reset
+    logic [WORD_BITS-1:0] model_applied = '0;    // the word on the outputs
 
     function automatic logic [WORD_BITS-1:0] last_bits();
         logic [WORD_BITS-1:0] word;
@@ -109,7 +110,7 @@ module ctrl_check;
         if (!rst_n) begin
             history.delete();
             model_loading <= 1'b0;
-            model_applied <= {{(WORD_BITS - 3){1'b0}}, NOMINAL_TRIM};
+            model_applied <= RESET_WORD;
         end else begin
             if (model_loading && !load)
                 model_applied <= last_bits();
@@ -119,20 +120,19 @@ module ctrl_check;
         end
 
     // OUTPUT CHECKS
-    // Word fields by the word order: [22:19] phase3, [18:15] phase2, [14:11] phase1, [10:7] phase0,
-    // [6:3] enable, [2:0] trim.
+    // Word fields by the word order: [23:20] phase3, [19:16] phase2, [15:12] phase1, [11:8] phase0,
+    // [7:4] enable, [3:0] trim.
     function automatic int wrong_bits(logic [WORD_BITS-1:0] word);
         logic [WORD_BITS-1:0] seen;
         int wrong;
         for (int i = 0; i < 4; i++) begin
-            seen[19 + i] = phase3[i];
-            seen[15 + i] = phase2[i];
-            seen[11 + i] = phase1[i];
-            seen[7 + i] = phase0[i];
-            seen[3 + i] = enable[i];
-        end
-        for (int i = 0; i < 3; i++)
+            seen[20 + i] = phase3[i];
+            seen[16 + i] = phase2[i];
+            seen[12 + i] = phase1[i];
+            seen[8 + i] = phase0[i];
+            seen[4 + i] = enable[i];
             seen[i] = trim[i];
+        end
         wrong = 0;
         for (int i = 0; i < WORD_BITS; i++)
             if (seen[i] !== word[i])
@@ -285,6 +285,84 @@ module ctrl_check;
         end
     endtask
 
+    // RESET AND MUTE
+    // These compare the outputs with fixed values rather than the model, so a reset value that the model and
+    // the design share in error still fails.
+    task automatic expect_outputs(string moment, logic [7:0] expected_therm, logic [WORD_BITS-1:0] expected_word);
+        int wrong;
+        wrong = wrong_bits(expected_word);
+        for (int i = 0; i < 8; i++)
+            if (therm[i] !== expected_therm[i])
+                wrong++;
+        if (at_top !== expected_therm[7])
+            wrong++;
+        checks++;
+        if (wrong > 0) begin
+            failures += wrong;
+            report($sformatf("%s %s, expected therm %b at_top %b word %b", moment, outputs_text(), expected_therm,
+                             expected_therm[7], expected_word));
+        end
+    endtask
+
+    task automatic expect_clocks(string moment, int clocks, logic [7:0] expected_therm,
+                                 logic [WORD_BITS-1:0] expected_word);
+        repeat (clocks) begin
+            @(posedge clk);
+            #CHECK_DELAY;
+            expect_outputs(moment, expected_therm, expected_word);
+        end
+    endtask
+
+    // A word is loaded and a ramp is halfway when rst_n falls. Every output must take its power-on value at
+    // once, and the ramp must not resume after the release.
+    task automatic reset_in_a_ramp();
+        case_name = "reset in a ramp after a load";
+        reset_pulse(20ns, 1);
+        send_word(LOADED_WORD, 0);
+        begin_ramp(1, 4);
+        wait_clocks(14);
+        @(posedge clk);
+        #CHECK_DELAY;
+        checks++;
+        if (therm[0] !== 1'b1 || at_top !== 1'b0 || wrong_bits(LOADED_WORD) > 0) begin
+            failures++;
+            report($sformatf("no ramp under the loaded word before reset: %s", outputs_text()));
+        end
+        #7ns rst_n = 1'b0;
+        #1ns expect_outputs("1 ns after reset", '0, RESET_WORD);
+        expect_clocks("reset held", 2, '0, RESET_WORD);
+        @(negedge clk) rst_n = 1'b1;
+        expect_clocks("after release", 12, '0, RESET_WORD);
+    endtask
+
+    // A line's mute is a start with start_code 0 and step_clocks 0. The code walks down from the top one
+    // step a clock, reaching 0 on the eighth edge after the one that samples start, and stays there, while
+    // the word stays as loaded.
+    task automatic mute_after_a_load();
+        int level, previous;
+        case_name = "mute after a load";
+        send_word(LOADED_WORD, 3);
+        begin_ramp(8, 1);
+        wait_clocks(8);
+        expect_clocks("at the top", 3, 8'hff, LOADED_WORD);
+        begin_ramp(0, 0);
+        previous = TOP;
+        for (int edge_index = 1; edge_index <= 40; edge_index++) begin
+            @(posedge clk);
+            #CHECK_DELAY;
+            level = 0;
+            for (int i = 0; i < 8; i++)
+                level += therm[i] === 1'b1;
+            checks++;
+            if (level > previous || (edge_index >= 8 && level != 0) || wrong_bits(LOADED_WORD) > 0) begin
+                failures++;
+                report($sformatf("edge %0d of the mute: %s", edge_index, outputs_text()));
+            end
+            previous = level;
+        end
+        expect_outputs("end of the mute", '0, LOADED_WORD);
+    endtask
+
     // CASES
     logic [WORD_BITS-1:0] word;
     int choice;
@@ -357,6 +435,9 @@ module ctrl_check;
         wait_clocks(9);
         load = 1'b0;
         wait_clocks(3);
+
+        reset_in_a_ramp();
+        mute_after_a_load();
 
         // SEEDED RANDOM STIMULUS
         case_name = "random";

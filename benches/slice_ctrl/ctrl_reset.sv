@@ -3,7 +3,7 @@
 module ctrl_reset;
 
     localparam time PERIOD = 50ns;               // 20 MHz
-    localparam int  OUTPUT_BITS = 32;
+    localparam int  OUTPUT_BITS = 33;
 
     logic       clk = 1'b0;
     logic       clock_running = 1'b1;
@@ -17,7 +17,7 @@ module ctrl_reset;
     logic       at_top;
     logic [3:0] phase0, phase1, phase2, phase3;
     logic [3:0] enable;
-    logic [2:0] trim;
+    logic [3:0] trim;
 
     int unknown_outputs = 0;
     int samples = 0;
@@ -86,7 +86,7 @@ module ctrl_reset;
         // LOAD AND RAMP, THEN RESET IN A SHIFT WITH THE CLOCK LOW
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
-        shift_bits(23);
+        shift_bits(24);
         sample_clocks("ramp with a load", 6);
         @(negedge clk) load = 1'b1;
         sample_clocks("shift", 5);
