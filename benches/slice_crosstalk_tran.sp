@@ -2,13 +2,13 @@ reechogain slice crosstalk in a transient, aggressor at full scale and at twenty
 .include $ROOT/benches/slice_fixture.inc
 * the bench's own values after the fixture's defaults, which they replace
 .param code=8 ac_0=0 lsupply=1n rsupply=0.5
-.param vfull=25m burst_start=1.2u burst_stop=1.7u stop_time=2.5u
+.param vfull=25.9m burst_start=1.2u burst_stop=1.7u stop_time=2.5u
 .csparam burst_start={burst_start} burst_stop={burst_stop} stop_time={stop_time}
 .options method=gear reltol=1e-3 klu
 
 * AGGRESSOR
 * Channel 0's source, 1 kOhm differential, as a current into its input nodes: the fixture's 500 Ohm resistors
-* from each input to the common mode turn it into the same voltage source. 25 mV differential peak gives
+* from each input to the common mode turn it into the same voltage source. 25.9 mV differential peak gives
 * full scale at code 8, and twenty times that runs from burst_start to burst_stop.
 Bagp 0 inp0 i = {vfull / 2 / 500} * sin(2 * pi * 5meg * time) * ((time > burst_start) && (time < burst_stop) ? 20 : 1)
 Bagn 0 inn0 i = {-vfull / 2 / 500} * sin(2 * pi * 5meg * time) * ((time > burst_start) && (time < burst_stop) ? 20 : 1)

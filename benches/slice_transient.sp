@@ -14,11 +14,11 @@ reechogain slice transient: four channels at four loaded states through the whol
 .options method=gear reltol=1e-3 klu
 
 * STIMULUS TIMES
-* Rising clock edges fall on every multiple of the period. The word's 23 bits are sampled on the edges
+* Rising clock edges fall on every multiple of the period. The word's 24 bits are sampled on the edges
 * from first_bit on, sdi changing half a period before each, and load falls half a period after the last.
 * start is high across the edge on which the word takes effect, so code 1 comes one clock later.
 .param clock_period=50n edge=1n
-.param release_time=0.1u first_bit=0.2u start_time=1.31u pulse_width=50n stop_time=8.2u
+.param release_time=0.1u first_bit=0.2u start_time=1.36u pulse_width=50n stop_time=8.25u
 .csparam start_time={start_time} stop_time={stop_time}
 
 * SUPPLIES
@@ -64,6 +64,9 @@ Rclk clk0 clk 100
 Cclk clk 0 0.2p
 
 * RESET, START, START CODE 1, 16 CLOCKS A STEP
+* Each code step leaves a differential tail of a few millivolts that the rotator's couplings stretch to
+* about a microsecond, so 800 ns dwells are kept: at 600 ns and a 40 MHz clock the worst dwell read 1.3 degrees
+* against 0.16, and the run took longer, since every clock edge is a breakpoint.
 Vrst rst0 0 pwl(0 0 {release_time} 0 {release_time + edge} {vdd})
 Rrst rst0 rst_n 1k
 Crst rst_n 0 0.2p
@@ -85,7 +88,7 @@ Rst6 0 step_clocks6 1k
 Rst7 0 step_clocks7 1k
 
 * PHASE WORD
-* states 0, 5, 10 and 15 on channels 0 to 3, every channel enabled, trim 3 (nominal),
+* states 0, 5, 10 and 15 on channels 0 to 3, every channel enabled, the corner's trim code,
 * sent from phase3's most significant bit to trim's least
 Vsdi sdi0 0 pwl(0 0
 + {first_bit + 0 * clock_period - clock_period / 2} 0 {first_bit + 0 * clock_period - clock_period / 2 + edge} {vdd}
@@ -108,14 +111,15 @@ Vsdi sdi0 0 pwl(0 0
 + {first_bit + 17 * clock_period - clock_period / 2} {vdd} {first_bit + 17 * clock_period - clock_period / 2 + edge} {vdd}
 + {first_bit + 18 * clock_period - clock_period / 2} {vdd} {first_bit + 18 * clock_period - clock_period / 2 + edge} {vdd}
 + {first_bit + 19 * clock_period - clock_period / 2} {vdd} {first_bit + 19 * clock_period - clock_period / 2 + edge} {vdd}
-+ {first_bit + 20 * clock_period - clock_period / 2} {vdd} {first_bit + 20 * clock_period - clock_period / 2 + edge} 0
-+ {first_bit + 21 * clock_period - clock_period / 2} 0 {first_bit + 21 * clock_period - clock_period / 2 + edge} {vdd}
-+ {first_bit + 22 * clock_period - clock_period / 2} {vdd} {first_bit + 22 * clock_period - clock_period / 2 + edge} {vdd}
++ {first_bit + 20 * clock_period - clock_period / 2} {vdd} {first_bit + 20 * clock_period - clock_period / 2 + edge} {vdd * (floor(trim / 8) - 2 * floor(trim / 16))}
++ {first_bit + 21 * clock_period - clock_period / 2} {vdd * (floor(trim / 8) - 2 * floor(trim / 16))} {first_bit + 21 * clock_period - clock_period / 2 + edge} {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
++ {first_bit + 22 * clock_period - clock_period / 2} {vdd * (floor(trim / 4) - 2 * floor(trim / 8))} {first_bit + 22 * clock_period - clock_period / 2 + edge} {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
++ {first_bit + 23 * clock_period - clock_period / 2} {vdd * (floor(trim / 2) - 2 * floor(trim / 4))} {first_bit + 23 * clock_period - clock_period / 2 + edge} {vdd * (floor(trim / 1) - 2 * floor(trim / 2))}
 + )
 Rsdi sdi0 sdi 1k
 Csdi sdi 0 0.2p
 Vload load0 0 pwl(0 0 {first_bit - clock_period / 2} 0 {first_bit - clock_period / 2 + edge} {vdd}
-+ {first_bit + 22.5 * clock_period} {vdd} {first_bit + 22.5 * clock_period + edge} 0)
++ {first_bit + 23.5 * clock_period} {vdd} {first_bit + 23.5 * clock_period + edge} 0)
 Rload load0 load 1k
 Cload load 0 0.2p
 
@@ -125,7 +129,7 @@ XCTRL clk rst_n start start_code0 start_code1 start_code2 start_code3
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 at_top
 + phase0_0 phase0_1 phase0_2 phase0_3 phase1_0 phase1_1 phase1_2 phase1_3
 + phase2_0 phase2_1 phase2_2 phase2_3 phase3_0 phase3_1 phase3_2 phase3_3
-+ enable0 enable1 enable2 enable3 trim0 trim1 trim2 vddd 0 vga_slice_ctrl
++ enable0 enable1 enable2 enable3 trim0 trim1 trim2 trim3 vddd 0 vga_slice_ctrl
 Cat at_top 0 10f
 
 * SLICE
@@ -134,7 +138,7 @@ XDUT inp0 inn0 vcmi0 outp0 outn0 inp1 inn1 vcmi1 outp1 outn1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + phase0_0 phase0_1 phase0_2 phase0_3 phase1_0 phase1_1 phase1_2 phase1_3
 + phase2_0 phase2_1 phase2_2 phase2_3 phase3_0 phase3_1 phase3_2 phase3_3
-+ enable0 enable1 enable2 enable3 trim0 trim1 trim2 vdda 0 vga_slice
++ enable0 enable1 enable2 enable3 trim0 trim1 trim2 trim3 vdda 0 vga_slice
 Cop0 outp0 0 2p
 Con0 outn0 0 2p
 Cop1 outp1 0 2p
