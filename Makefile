@@ -36,6 +36,7 @@ include mk/slice_ctrl.mk
 include mk/op.mk
 include mk/crossings.mk
 include mk/hd3split.mk
+include mk/rotsplit.mk
 include mk/core.mk
 include mk/load.mk
 include mk/buffer.mk

@@ -19,6 +19,7 @@ let lag5 = vector(16)
 let lag45 = vector(16)
 let lag55 = vector(16)
 let gains = vector(16)
+let peaks = vector(16)
 let high = @vddd[dc]
 
 * AC IN EVERY STATE
@@ -46,6 +47,16 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let shown_gain = gains[$k]
   echo "state_lag_deg_$k = $&shown_lag"
   echo "state_gain_db_$k = $&shown_gain"
+
+  * PEAKING
+  * the largest gain from 1 MHz to 2 GHz over this state's gain at 5 MHz
+  ac dec 20 1meg 2g
+  let response = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  set sweep = $curplot
+  setplot $results
+  let peaks[$k] = maximum({$sweep}.response) - gains[$k]
+  let shown_peak = peaks[$k]
+  echo "state_peaking_db_$k = $&shown_peak"
 end
 
 * PHASE ERRORS
@@ -75,12 +86,8 @@ let rotator_gain_rms_db = sqrt(mean(spread * spread))
 echo "rotator_gain_db = $&rotator_gain_db"
 echo "rotator_gain_rms_db = $&rotator_gain_rms_db"
 
-* PEAKING
-* The largest gain from 1 MHz to 2 GHz over the gain at 5 MHz, in state 15, the last one set. A
-* driver that rang near 380 MHz showed here first.
-ac dec 20 1meg 2g
-let response = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let rotator_peaking_db = maximum(response) - {$results}.gains[15]
+* WORST PEAKING
+let rotator_peaking_db = maximum(peaks)
 echo "rotator_peaking_db = $&rotator_peaking_db"
 
 * DRIVER OUTPUT IMPEDANCE

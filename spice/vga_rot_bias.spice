@@ -16,9 +16,11 @@ XMPD vbp vbp vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 XMNS vbna vbp vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 XMNA vbna vbna nmid vss sg13_lv_nmos w=2u l=0.5u
 XMNR nmid nmid vss vss sg13_lv_nmos w=3u l=0.5u
-* vbpa: pull-up replica (4/0.5) over the PMOS pair replica (4/0.5), each n-well on its own source
-XMPT pmid pmid vdda vdda sg13_lv_pmos w=4u l=0.5u
-XMPB vbpa vbpa pmid pmid sg13_lv_pmos w=4u l=0.5u
+* vbpa: pull-up replica (8/0.5) over the PMOS pair replica (16/0.5), each n-well on its own source.
+* Two PMOS at 4/0.5 left vbpa at 63 mV at slow_cold, the sink below them in triode at 5.8 uA, and
+* the pull-downs at 7.7 uA. At these densities vbpa sits at 0.15 V there.
+XMPT pmid pmid vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2
+XMPB vbpa vbpa pmid pmid sg13_lv_pmos w=16u l=0.5u ng=4
 XMPK vbpa ibias vss vss sg13_lv_nmos w=4u l=2u
 
 * COUPLING REFERENCE

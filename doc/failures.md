@@ -185,3 +185,35 @@ The first slice drew 10.9 mW at tt against 9.0 (slice_power). Its input mirror w
 ## Slice transient over five minutes
 
 The slice transient first took 577 s of CPU at tt for 8.4 us. About 1,600 MOS devices are evaluated at every time point, Sparse 1.3 was slow on the four channels' matrix, and XSPICE's d_cosim lowers trtol to 1. KLU cut the first microsecond from 190 s to 38 s. reltol=1e-3 and trtol=7 (set through xtrtol) brought the whole run to about 355 s with the same phase error (0.165 degrees) and power. Dwells of 650 ns with 200 ns of settling would have saved another 15 %, but the phase error rose to 0.87 degrees, and its cause was not looked into. The run stays over five minutes. The rotator's 153 MOS devices, most of them trim and select switches, are the next place to look.
+
+## Rotator drivers oscillated at slow_cold
+
+rotator_hd3 read 42.6 dB at slow_cold (trim code 1) in state 7 and 47 to 48 dB in states 4 and 5, while states 0 to 3 gave 57 to 60 dB. The supply current in states 4 to 7 was 23 to 35 uA higher than in states 0 to 3, and the waveforms carried a tone near 240 MHz, mostly common mode, with 39 mV peak to peak on vref. The loop bench (driver_margin, each follower's drain broken by a probe in the whole rotator) gave the drivers' common-mode loop 3 to 5 degrees of margin in state 0 and -10 to -18 degrees in state 7 at slow_cold, 23 to 29 degrees at tt, and the differential loop 38 to 48 degrees at slow_cold. The common mode carries almost none of the lattices' load, so its loop crosses over near 250 MHz where the internal nodes have turned the phase. The output stage had 41 degrees near 50 MHz at slow_cold, which is where the rotator peaked 2.9 dB. A capacitor from each driver output to vss (0.5 and 1 pF) and a resistor in series with the Miller capacitor (2 and 5 kOhm) both left the common-mode margin under 56 degrees.
+
+The class AB bias was short at slow_cold as well. The vbpa stack (two PMOS at 4/0.5 over an NMOS sink) left vbpa at 63 mV, the sink in triode at 5.8 uA, and every pull-down at 7.7 uA against 20 uA. The pull-up and PMOS pair replicas now run at half and a quarter of their old density (8/0.5 and 16/0.5), with the drivers' pull-ups at 48/0.5 and pair devices at 8/0.5 to match. vbpa sits at 0.15 V at slow_cold and the pull-downs rest at 12.5 uA there (20.8 at tt, 29 at fast_hot). The Miller capacitors went from 38 to about 220 fF in the drivers and from 185 to about 390 fF in the output stage. On the schematic, with the trim at codes 3, 1 and 5, `signoff sim` gives:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| driver_margin_deg (common mode sets it) | 72.5 | 72.9 | 67.1 |
+| output_margin_deg | 70.7 | 66.8 | 72.2 |
+| rotator_peaking_db, worst of 16 states | 0.55 | 0.68 | 0.42 |
+| rotator_hd3, worst state, dB | 60.6 | 54.4 | 63.2 |
+| rotator power, mW | 0.746 | 0.628 | 0.871 |
+| driver output impedance, Ohm | 33 to 36 | 35 to 39 | 33 to 36 |
+
+The phase rows did not move (rotator_ac at tt gives 0.009 degree rms and 0.36 degree band rms). Power at tt rose from 0.718 to 0.746 mW, because the pull-downs now rest at their design current. rotator_noise gives 55.9 nV/rtHz at the output at tt (56.3 before) and slice_noise 9.79 nV/rtHz. rotator_hd3 still misses 60 dB at slow_cold, see below.
+
+## Rotator HD3 split at slow_cold
+
+`make rotator-split` drives each stage from an ideal source into its real load: the flip from an ideal input into its coupling and driver, each driver from an ideal gate into its section and the next coupling and driver, each section from an ideal driver at the real driver's level, and the output stage from an ideal gate into 2 pF. Every probe uses the rotator bench's DFT at the same swing. On the compensated drivers above (trim code 1 at slow_cold, 3 at tt):
+
+| Probe | slow_cold, a / b path | tt, a / b path |
+|---|---|---|
+| flip output | 68.8 | 86.1 |
+| flip, coupling and driver 1's gate | 66.7 | 78.9 |
+| driver 1, 2, 3 at their outputs | 64.4, 62.6, 61.9 | 69.2, 67.1, 66.3 |
+| 90 degree section and select pair, ideal drive | 68.8 / 84.1 | 76.9 / 101.9 |
+| 22.5 degree section and select pair, ideal drive | 71.3 / 75.6 | 81.6 / 87.8 |
+| output stage into 2 pF | 67.6 | 71.7 |
+
+The 42 dB of the first cut was the oscillation, not a stage's distortion. What remains comes from every stage at once, and the drivers are the largest share. Before the compensation the same split gave 70.7, 69.3 and 68.5 dB for the drivers at slow_cold, so the larger Miller capacitors cost each driver about 6 dB: they lower the loop gain at 5 MHz, and the follower's current then moves more with the lattices' current. The flip's NMOS pass devices at 0.45 V with 1.14 V on their gates have little overdrive at slow_cold, and the select and trim PMOS at the driver level (0.74 V) little more. Raising the drivers' level by 0.1 V (XRT 116 um) gave 68.6 dB in state 0 at slow_cold, but 53 dB in states 2 and 3 and 54 dB at tt, because the pull-ups then ran out of headroom, and it was not kept. A flip four times wider gained about 1 dB and was not kept either.
