@@ -190,7 +190,7 @@ The slice transient first took 577 s of CPU at tt for 8.4 us. About 1,600 MOS de
 
 rotator_hd3 read 42.6 dB at slow_cold (trim code 1) in state 7 and 47 to 48 dB in states 4 and 5, while states 0 to 3 gave 57 to 60 dB. The supply current in states 4 to 7 was 23 to 35 uA higher than in states 0 to 3, and the waveforms carried a tone near 240 MHz, mostly common mode, with 39 mV peak to peak on vref. The loop bench (driver_margin, each follower's drain broken by a probe in the whole rotator) gave the drivers' common-mode loop 3 to 5 degrees of margin in state 0 and -10 to -18 degrees in state 7 at slow_cold, 23 to 29 degrees at tt, and the differential loop 38 to 48 degrees at slow_cold. The common mode carries almost none of the lattices' load, so its loop crosses over near 250 MHz where the internal nodes have turned the phase. The output stage had 41 degrees near 50 MHz at slow_cold, which is where the rotator peaked 2.9 dB. A capacitor from each driver output to vss (0.5 and 1 pF) and a resistor in series with the Miller capacitor (2 and 5 kOhm) both left the common-mode margin under 56 degrees.
 
-The class AB bias was short at slow_cold as well. The vbpa stack (two PMOS at 4/0.5 over an NMOS sink) left vbpa at 63 mV, the sink in triode at 5.8 uA, and every pull-down at 7.7 uA against 20 uA. The pull-up and PMOS pair replicas now run at half and a quarter of their old density (8/0.5 and 16/0.5), with the drivers' pull-ups at 48/0.5 and pair devices at 8/0.5 to match. vbpa sits at 0.15 V at slow_cold and the pull-downs rest at 12.5 uA there (20.8 at tt, 29 at fast_hot). The Miller capacitors went from 38 to about 220 fF in the drivers and from 185 to about 390 fF in the output stage. On the schematic, with the trim at codes 3, 1 and 5, `signoff sim` gives:
+The class AB bias was short at slow_cold as well. The vbpa stack (two PMOS at 4/0.5 over an NMOS sink) left vbpa at 63 mV, the sink in triode at 5.8 uA, and every pull-down at 7.7 uA against 20 uA. The pull-up and PMOS pair replicas now run at half and a quarter of their old density (8/0.5 and 16/0.5), with the drivers' pull-ups at 48/0.5 and pair devices at 8/0.5 to match. vbpa sits at 0.15 V at slow_cold and the pull-downs rest at 12.5 uA there (20.8 at tt, 29 at fast_hot). The Miller capacitors went from 38 to about 220 fF in the drivers and from 185 to about 390 fF in the output stage. On the schematic of commit 2aabe75, with the trim at codes 3, 1 and 5, `signoff sim` gives:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -201,11 +201,11 @@ The class AB bias was short at slow_cold as well. The vbpa stack (two PMOS at 4/
 | rotator power, mW | 0.746 | 0.628 | 0.871 |
 | driver output impedance, Ohm | 33 to 36 | 35 to 39 | 33 to 36 |
 
-The phase rows did not move (rotator_ac at tt gives 0.009 degree rms and 0.36 degree band rms). Power at tt rose from 0.718 to 0.746 mW, because the pull-downs now rest at their design current. rotator_noise gives 55.9 nV/rtHz at the output at tt (56.3 before) and slice_noise 9.79 nV/rtHz. rotator_hd3 still misses 60 dB at slow_cold, see below.
+The phase rows did not move (rotator_ac at tt gives 0.009 degree rms and 0.36 degree band rms). Power at tt rose from 0.718 to 0.746 mW, because the pull-downs now rest at their design current. rotator_noise gives 55.9 nV/rtHz at the output at tt (56.3 before), and slice_noise gives 9.79, 9.70 and 10.35 nV/rtHz at tt, slow_cold and fast_hot. rotator_hd3 still misses 60 dB at slow_cold, see below.
 
 ## Rotator HD3 split at slow_cold
 
-`make rotator-split` drives each stage from an ideal source into its real load: the flip from an ideal input into its coupling and driver, each driver from an ideal gate into its section and the next coupling and driver, each section from an ideal driver at the real driver's level, and the output stage from an ideal gate into 2 pF. Every probe uses the rotator bench's DFT at the same swing. On the compensated drivers above (trim code 1 at slow_cold, 3 at tt):
+`make rotator-split` drives each stage from an ideal source into its real load: the flip from an ideal input into its coupling and driver, each driver from an ideal gate into its section and the next coupling and driver, each section from an ideal driver at the real driver's level, and the output stage from an ideal gate into 2 pF. Every probe uses the rotator bench's DFT at the same swing. On the compensated drivers of commit 2aabe75 (trim code 1 at slow_cold, 3 at tt):
 
 | Probe | slow_cold, a / b path | tt, a / b path |
 |---|---|---|
@@ -216,4 +216,18 @@ The phase rows did not move (rotator_ac at tt gives 0.009 degree rms and 0.36 de
 | 22.5 degree section and select pair, ideal drive | 71.3 / 75.6 | 81.6 / 87.8 |
 | output stage into 2 pF | 67.6 | 71.7 |
 
-The 42 dB of the first cut was the oscillation, not a stage's distortion. What remains comes from every stage at once, and the drivers are the largest share. Before the compensation the same split gave 70.7, 69.3 and 68.5 dB for the drivers at slow_cold, so the larger Miller capacitors cost each driver about 6 dB: they lower the loop gain at 5 MHz, and the follower's current then moves more with the lattices' current. The flip's NMOS pass devices at 0.45 V with 1.14 V on their gates have little overdrive at slow_cold, and the select and trim PMOS at the driver level (0.74 V) little more. Raising the drivers' level by 0.1 V (XRT 116 um) gave 68.6 dB in state 0 at slow_cold, but 53 dB in states 2 and 3 and 54 dB at tt, because the pull-ups then ran out of headroom, and it was not kept. A flip four times wider gained about 1 dB and was not kept either.
+The 42 dB of the first cut was the oscillation, not a stage's distortion. What remains comes from every stage at once, and the drivers are the largest share. Before the repair the same split gave 70.7, 69.3 and 68.5 dB for the drivers at slow_cold and 70.1 dB for the output stage. The Miller capacitors alone give 67.3, 65.5 and 64.6 dB (output stage 65.5), because they lower the loop gain at 5 MHz and the follower's current then moves more with the lattices' current. The bias densities alone give 66.6, 65.2 and 64.5 dB, and so does the pair replica at a quarter density alone (66.1 dB for driver 1, pull-downs at 10 uA), so more standing current in the pull-downs did not buy linearity here. A cross-coupled Miller capacitor (about 170 fF to its own output and 60 fF to the other) raised the common-mode margin to 72 to 78 degrees but left rotator_hd3 at 54.4 to 54.8 dB at slow_cold. The flip's NMOS pass devices at 0.45 V with 1.14 V on their gates have little overdrive at slow_cold, and the select and trim PMOS at the driver level (0.74 V) little more. Raising the drivers' level by 0.1 V (XRT 116 um) gave 68.6 dB in state 0 at slow_cold, but 53 dB in states 2 and 3 and 54 dB at tt, because the pull-ups then ran out of headroom, and it was not kept. A flip four times wider gained about 1 dB and was not kept either.
+
+## slice_noise attempt 3
+
+The output stage's gain moved to the first driver: XD1 became an output-stage cell (gain 1.3, its coupling's resistor body on the follower's source) and XOUT a driver cell (unity) into 2 pF, with the same devices and currents, so power does not change. Everything after the first driver is then referred to the input 1.3 times lower, and the output follower's devices no longer see a divider. Figures on the schematic of commit 2aabe75 with this wiring in vga_rotator, trim codes 3, 1 and 5. slice_noise and rotator_ac are `signoff sim` runs, and the rotator's noise, HD3 and loop figures come from the same decks in state 0 (noise) and states 0 to 3 (HD3) run by hand.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| slice_noise, nV/rtHz (9.79, 9.70, 10.35 before) | 8.78 | 8.70 | 9.24 |
+| rotator output noise, state 0, nV/rtHz (55.9, 53.9, 60.1 before) | 44.4 | 42.5 | 48.0 |
+| rotator_hd3, worst of the states run, dB (60.6, 54.4 before) | 49.1 | 45.4 | not run |
+| unity output stage loop margin, deg | 55.3 | 50.5 | not run |
+
+At tt the largest shares at the output are the gain driver (21.5 nV/rtHz, both sides), the three a lattices (16.4 to 16.9 each), the output follower (14.8) and drivers 2 and 3 (13.6 and 12.5), against 27.8 for the output stage and 21.2 to 21.9 for the lattices before. rotator_ac at tt gives 0.026 degree rms, 0.385 degree band rms and 0.60 dB of peaking. The larger swing after the first driver costs about 9 dB of HD3, and the unity output stage into 2 pF needs more compensation, so the change was not kept. slice_noise stays in signoff/pending at 9.79 nV/rtHz.
+
