@@ -17,7 +17,7 @@ Bagn 0 inn0 i = {-vfull / 2 / 500} * sin(2 * pi * 5meg * time) * ((time > burst_
 .control
 set num_threads=1
 set xtrtol=7
-tran 1n $&stop_time 0 1n
+tran 2.5n $&stop_time 0 2.5n
 linearize v(outp0) v(outn0) v(outp1) v(outn1)
 let aggressor = v(outp0) - v(outn0)
 let victim = v(outp1) - v(outn1)

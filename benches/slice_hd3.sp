@@ -22,7 +22,7 @@ foreach k 0 1 2 3 4 5 6 7
   alter vp0_0 dc = $&level0
   alter vp0_1 dc = $&level1
   alter vp0_2 dc = $&level2
-  tran 0.5n $&stop_time 0 0.5n
+  tran 1n $&stop_time 0 1n
   linearize v(outp0) v(outn0)
   let vout = v(outp0) - v(outn0)
 

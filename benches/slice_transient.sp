@@ -154,7 +154,9 @@ Con3 outn3 0 2p
 .control
 set num_threads=1
 set xtrtol=7
-tran 1n $&stop_time
+* A step of at most 2.5 ns, 80 points a period of 5 MHz. Under the 1 ns cap the run spent 1,000 time points a
+* microsecond with the clock stopped, and took 366 s against 248 s, with the phase error 0.149 against 0.152 degree.
+tran 2.5n $&stop_time
 
 * RECORDS FOR THE SINE FIT
 * one per channel, time at full double precision as in the channel bench
