@@ -186,6 +186,8 @@ The first slice drew 10.9 mW at tt against 9.0 (slice_power). Its input mirror w
 
 The slice transient first took 577 s of CPU at tt for 8.4 us. About 1,600 MOS devices are evaluated at every time point, Sparse 1.3 was slow on the four channels' matrix, and XSPICE's d_cosim lowers trtol to 1. KLU cut the first microsecond from 190 s to 38 s. reltol=1e-3 and trtol=7 (set through xtrtol) brought the whole run to about 355 s with the same phase error (0.165 degrees) and power. Dwells of 650 ns with 200 ns of settling would have saved another 15 %, but the phase error rose to 0.87 degrees, and its cause was not looked into. The run stays over five minutes. The rotator's 153 MOS devices, most of them trim and select switches, are the next place to look.
 
+Later runs found where the time goes and why short dwells failed. With `rusage all` over the first 2 us, device evaluation took 74 of 85 s, and the run made 1,700 time points a microsecond with the clock running and 1,030 with it stopped: `tran 1n` caps the step at 1 ns, 200 points a period of 5 MHz. A cap of 2.5 ns took the whole run at tt from 366 s to 248 s, with the phase error 0.152 against 0.149 degree and the same power (scratch copy with the 24-bit word, trim code 3). Short dwells fail because every code step leaves a differential tail at the rotator output that the four AC couplings stretch: the DC fitted in 200 ns windows reads about +5 mV in the window holding the step and -1 to -2 mV in the next two. At 600 ns dwells with 100 ns of settling and a 40 MHz clock, the worst dwell read 1.30 degrees, so the deck keeps 800 ns dwells with 300 ns of settling. The 40 MHz clock also cost time (376 s for 6 us), because every clock edge is a breakpoint.
+
 ## Rotator drivers oscillated at slow_cold
 
 rotator_hd3 read 42.6 dB at slow_cold (trim code 1) in state 7 and 47 to 48 dB in states 4 and 5, while states 0 to 3 gave 57 to 60 dB. The supply current in states 4 to 7 was 23 to 35 uA higher than in states 0 to 3, and the waveforms carried a tone near 240 MHz, mostly common mode, with 39 mV peak to peak on vref. The loop bench (driver_margin, each follower's drain broken by a probe in the whole rotator) gave the drivers' common-mode loop 3 to 5 degrees of margin in state 0 and -10 to -18 degrees in state 7 at slow_cold, 23 to 29 degrees at tt, and the differential loop 38 to 48 degrees at slow_cold. The common mode carries almost none of the lattices' load, so its loop crosses over near 250 MHz where the internal nodes have turned the phase. The output stage had 41 degrees near 50 MHz at slow_cold, which is where the rotator peaked 2.9 dB. A capacitor from each driver output to vss (0.5 and 1 pF) and a resistor in series with the Miller capacitor (2 and 5 kOhm) both left the common-mode margin under 56 degrees.
