@@ -215,6 +215,21 @@ The sequencer routed by the kit's OpenROAD flow (`make seq-flow-png`):
 
 ![sequencer layout](sequencer_layout.png)
 
+## Four-channel slice controller
+
+The slice (README, Four-channel slice) shares one sequencer and one 24-bit word among its four channels. The word shifts in on sdi at rising clk edges while load is high, most significant bit first, and takes effect on the first rising edge after load falls.
+
+| Bits | Field | Reset value |
+|---|---|---|
+| 23:20 | phase3, channel 3's rotator state, 22.5 degrees a step | 0 |
+| 19:16 | phase2 | 0 |
+| 15:12 | phase1 | 0 |
+| 11:8 | phase0 | 0 |
+| 7:4 | enable[3:0], one bit for each channel | 0 |
+| 3:0 | trim, the slice's lattice RC trim, about 3.4 % of capacitance a code | 8 |
+
+rst_n is the slice's power-on reset. It clears the gain code and the word alike, so after a reset every phase is 0, every channel is disabled and the trim is at its nominal code, and the word must be loaded again. A line's mute between echoes is therefore a start with start_code 0 and step_clocks 0, never a reset: the code walks to 0 within eight clocks and holds there, and the word, the phases and the enables stay as loaded. With any other step_clocks the ramp would climb again after the walk. A word loaded during a ramp takes effect without disturbing the ramp.
+
 ## Limitations
 
 - HD3 meets the stretch row's 55 dB with 2.2 dB to spare at slow_cold (57.2 dB) and 1.9 dB at ff, 1.14 V, 70 C (56.9 dB, doc/crossings.md). The split decks (`make hd3-split`) still show the fixed PMOS loads as its source, at 59.9 dB for the load with the buffer at slow_cold against 81.5 dB for the transconductors.
