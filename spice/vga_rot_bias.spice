@@ -16,17 +16,19 @@ XMPD vbp vbp vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 XMNS vbna vbp vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 XMNA vbna vbna nmid vss sg13_lv_nmos w=2u l=0.5u
 XMNR nmid nmid vss vss sg13_lv_nmos w=3u l=0.5u
-* vbpa: pull-up replica (8/0.5) over the PMOS pair replica (16/0.5), each n-well on its own source.
+* vbpa: pull-up replica (16/0.5) over the PMOS pair replica (16/0.5), each n-well on its own source.
 * Two PMOS at 4/0.5 left vbpa at 63 mV at slow_cold, the sink below them in triode at 5.8 uA, and
-* the pull-downs at 7.7 uA. At these densities vbpa sits at 0.15 V there.
-XMPT pmid pmid vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2
+* the pull-downs at 7.7 uA. The pull-ups and their replica run at low density to keep vbpa off the rail.
+XMPT pmid pmid vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4
 XMPB vbpa vbpa pmid pmid sg13_lv_pmos w=16u l=0.5u ng=4
 XMPK vbpa ibias vss vss sg13_lv_nmos w=4u l=2u
 
 * COUPLING REFERENCE
-* 40 kOhm drops about 0.42 V below vdda at the reference current. A follower replica at the drivers'
-* density hangs from it, so every driver output sits near vdda - 0.42 V with room for the pull-up.
-XRT vdda tref vss rppd w=1u l=155u
+* 35 kOhm drops about 0.37 V below vdda at the reference current. A follower replica at the drivers'
+* density hangs from it, so every driver output sits near vdda - 0.37 V. At vdda - 0.42 V the
+* sections' PMOS switches distorted at slow_cold, and at vdda - 0.32 V the output stage ran out of
+* headroom for its pull-up.
+XRT vdda tref vss rppd w=1u l=136.5u
 XMRF vref vref tref tref sg13_lv_pmos w=8u l=0.3u
 XMRS vref ibias vss vss sg13_lv_nmos w=4u l=2u
 * decoupling to vdda, which the levels follow

@@ -8,7 +8,7 @@
 * follower, 40 uA near weak inversion for about 0.8 mS, n-well on its own source so the gain stays near one
 XMFP xp inp outp outp sg13_lv_pmos w=32u l=0.3u ng=4
 * pull-up, 60 uA at rest, six units of the bias stack's replica
-XMTP outp yp vdda vdda sg13_lv_pmos w=48u l=0.5u ng=12
+XMTP outp yp vdda vdda sg13_lv_pmos w=96u l=0.5u ng=24
 * pull-down, 20 uA at rest, two units of the replica, so the follower's 40 uA closes the balance
 XMRP outp xp vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 * 11 uA into the floating pair, one copy of the PMOS master
@@ -25,7 +25,7 @@ XCMP yp outp cap_cmim w=12u l=12u
 
 * N SIDE
 XMFN xn inn outn outn sg13_lv_pmos w=32u l=0.3u ng=4
-XMTN outn yn vdda vdda sg13_lv_pmos w=48u l=0.5u ng=12
+XMTN outn yn vdda vdda sg13_lv_pmos w=96u l=0.5u ng=24
 XMRN outn xn vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 XMCN yn vbp vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 XMBN xn vbpa yn yn sg13_lv_pmos w=8u l=0.5u ng=2

@@ -7,7 +7,7 @@
 * P SIDE
 * devices as in the driver, see vga_rot_driver
 XMFP xp inp srcp srcp sg13_lv_pmos w=32u l=0.3u ng=4
-XMTP outp yp vdda vdda sg13_lv_pmos w=48u l=0.5u ng=12
+XMTP outp yp vdda vdda sg13_lv_pmos w=96u l=0.5u ng=24
 XMRP outp xp vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 XMCP yp vbp vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 XMBP xp vbpa yp yp sg13_lv_pmos w=8u l=0.5u ng=2
@@ -21,7 +21,7 @@ XRFP outp srcp vss rppd w=1u l=7.6u
 
 * N SIDE
 XMFN xn inn srcn srcn sg13_lv_pmos w=32u l=0.3u ng=4
-XMTN outn yn vdda vdda sg13_lv_pmos w=48u l=0.5u ng=12
+XMTN outn yn vdda vdda sg13_lv_pmos w=96u l=0.5u ng=24
 XMRN outn xn vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 XMCN yn vbp vdda vdda sg13_lv_pmos w=16u l=1u ng=4
 XMBN xn vbpa yn yn sg13_lv_pmos w=8u l=0.5u ng=2

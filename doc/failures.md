@@ -231,3 +231,35 @@ The output stage's gain moved to the first driver: XD1 became an output-stage ce
 
 At tt the largest shares at the output are the gain driver (21.5 nV/rtHz, both sides), the three a lattices (16.4 to 16.9 each), the output follower (14.8) and drivers 2 and 3 (13.6 and 12.5), against 27.8 for the output stage and 21.2 to 21.9 for the lattices before. rotator_ac at tt gives 0.026 degree rms, 0.385 degree band rms and 0.60 dB of peaking. The larger swing after the first driver costs about 9 dB of HD3, and the unity output stage into 2 pF needs more compensation, so the change was not kept. slice_noise stays in signoff/pending at 9.79 nV/rtHz.
 
+
+## rotator_hd3 attempt 1
+
+The pull-ups of the drivers and the output stage went from 48/0.5 to 96/0.5 with their replica (XMPT) from 8/0.5 to 16/0.5, so they rest at the same 60 uA at half the density. The drivers' followers went from 32/0.3 to 8/0.3 and their Miller capacitors from about 220 to about 100 fF, because the smaller follower gave the common-mode loop 85 degrees of margin at slow_cold with the larger capacitor. Figures on the schematic of commit 6078c27 with these changes, trim codes 3, 1 and 5, all from `signoff sim` runs:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| rotator_hd3, worst state, dB (60.6, 54.4, 63.2 before) | 60.3 | 56.3 | 60.3 |
+| driver_margin_deg | 66.1 | 66.5 | 62.3 |
+| output_margin_deg | 74.3 | 70.7 | 75.9 |
+| rotator_peaking_db | 0.50 | 0.63 | 0.37 |
+| rotator power, mW | 0.761 | 0.642 | 0.890 |
+| slice_noise, nV/rtHz (9.79, 9.70, 10.35 before) | 10.60 | 10.45 | 11.25 |
+
+HD3 rose 1.9 dB at slow_cold but fell 2.9 dB at fast_hot, the small followers added 0.8 nV/rtHz to slice_noise, and rotator_ac at tt gave 0.144 degree rms (0.009 before), because the followers' gate capacitance sets the couplings' division. It was not kept.
+
+## rotator_hd3 attempt 2
+
+The followers and Miller capacitors stay as in commit 6078c27, and the pull-ups keep the half density of attempt 1 (96/0.5 over a 16/0.5 replica). The coupling reference resistor went from 155 to 136.5 um (about 35 kOhm), so every driver output sits about 50 mV higher, near vdda - 0.37 V. Screening runs of the whole rotator at slow_cold had shown the level to matter: 0.1 V higher gave 67.3 dB in state 0 (56.3 before), but the output stage's own HD3 into 2 pF fell from 67.6 to 62.9 dB as its pull-up ran short of headroom, and states 2 and 3 stayed near 55 dB. Figures on the schematic of the commit that holds this entry, trim codes 3, 1 and 5, all from `signoff sim` runs:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| rotator_hd3, worst state, dB (60.6, 54.4, 63.2 before) | 61.1 | 56.2 | 63.1 |
+| driver_margin_deg | 73.7 | 76.9 | 67.2 |
+| output_margin_deg | 73.3 | 69.7 | 75.0 |
+| rotator_peaking_db | 0.51 | 0.63 | 0.38 |
+| rotator power, mW | 0.761 | 0.642 | 0.889 |
+| slice_noise, nV/rtHz (9.79, 9.70, 10.35 before) | 9.74 | 9.63 | 10.30 |
+
+rotator_ac at tt gives 0.011 degree rms, 0.022 degree worst and 0.351 degree band rms, so the phase rows did not move. The worst states at slow_cold are 1 to 3 (56.2 to 56.8 dB), where the 45 degree section takes its b path or the 22.5 degree section its b path with the 45 degree a path. Power at tt rose by 15 uW, which adds about 60 uW to the slice. This version is kept, and rotator_hd3 still misses 60 dB at slow_cold by 3.8 dB.
+
+Screening runs at slow_cold that were not kept: a Miller capacitor of 100 to 220 fF with 10 or 20 kOhm in series left the common-mode margin at 11 to 28 degrees near 280 MHz while the differential loop kept 55 to 69 degrees, so the common mode needs the capacitor at high frequency. A follower of 64/0.3 lost 1.6 dB and one of 16/0.3 gained 0.6 dB. Pull-ups at 24/0.25 gained 0.5 dB and cost 9 degrees of common-mode margin.
