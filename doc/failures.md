@@ -262,4 +262,4 @@ The followers and Miller capacitors stay as in commit 6078c27, and the pull-ups 
 
 rotator_ac at tt gives 0.011 degree rms, 0.022 degree worst and 0.351 degree band rms, so the phase rows did not move. The worst states at slow_cold are 1 to 3 (56.2 to 56.8 dB), where the 45 degree section takes its b path or the 22.5 degree section its b path with the 45 degree a path. Power at tt rose by 15 uW, which adds about 60 uW to the slice. This version is kept, and rotator_hd3 still misses 60 dB at slow_cold by 3.8 dB.
 
-Screening runs at slow_cold that were not kept: a Miller capacitor of 100 to 220 fF with 10 or 20 kOhm in series left the common-mode margin at 11 to 28 degrees near 280 MHz while the differential loop kept 55 to 69 degrees, so the common mode needs the capacitor at high frequency. A follower of 64/0.3 lost 1.6 dB and one of 16/0.3 gained 0.6 dB. Pull-ups at 24/0.25 gained 0.5 dB and cost 9 degrees of common-mode margin.
+Screening runs at slow_cold that were not kept: a Miller capacitor of 50 to 220 fF with 10 or 20 kOhm in series left the common-mode margin at 11 to 28 degrees near 280 MHz while the differential loop kept 55 to 69 degrees, so the common mode needs the capacitor at high frequency. A follower of 64/0.3 lost 1.6 dB and one of 16/0.3 gained 0.6 dB. Pull-ups at 24/0.25 gained 0.5 dB and cost 9 degrees of common-mode margin.
