@@ -60,7 +60,7 @@ XDUT inp0 inn0 vcmi0 outp0 outn0 inp1 inn1 vcmi1 outp1 outn1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + phase0_0 phase0_1 phase0_2 phase0_3 phase1_0 phase1_1 phase1_2 phase1_3
 + phase2_0 phase2_1 phase2_2 phase2_3 phase3_0 phase3_1 phase3_2 phase3_3
-+ enable0 enable1 enable2 enable3 trim0 trim1 trim2 vdda vss vga_slice
++ enable0 enable1 enable2 enable3 trim0 trim1 trim2 trim3 vdda vss vga_slice
 
 * ADC SAMPLING CAPACITORS
 Cop0 outp0 0 2p

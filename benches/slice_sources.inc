@@ -35,13 +35,15 @@ XI6 therm6 c6 vddd 0 sg13g2_inv_1
 XI7 therm7 c7 vddd 0 sg13g2_inv_1
 
 * TRIM
-.param trim=3
+* the code from the corner's parameter trim
 Vt0 t0 0 {(floor(trim / 1) - 2 * floor(trim / 2)) > 0.5 ? 0 : vdd}
 XIT0 trim0 t0 vddd 0 sg13g2_inv_1
 Vt1 t1 0 {(floor(trim / 2) - 2 * floor(trim / 4)) > 0.5 ? 0 : vdd}
 XIT1 trim1 t1 vddd 0 sg13g2_inv_1
 Vt2 t2 0 {(floor(trim / 4) - 2 * floor(trim / 8)) > 0.5 ? 0 : vdd}
 XIT2 trim2 t2 vddd 0 sg13g2_inv_1
+Vt3 t3 0 {(floor(trim / 8) - 2 * floor(trim / 16)) > 0.5 ? 0 : vdd}
+XIT3 trim3 t3 vddd 0 sg13g2_inv_1
 
 * CHANNEL INPUTS
 * Each channel sees 1 kOhm differential with its common mode copied from its own vcmi, which carries 2 pF.

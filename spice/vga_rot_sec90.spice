@@ -1,27 +1,31 @@
 * vga_rot_sec90
-.subckt vga_rot_sec90 dp dn outp outn sela selb trim0b trim1b trim2b vdda vss
+.subckt vga_rot_sec90 dp dn outp outn sela selb trim0b trim1b trim2b trim3b vdda vss
 * LATTICE A
 * 15 kOhm. The a paths carry most of the rotator's noise, so they take the lower R, and
 * 10 kOhm raised the drivers' peak current from 32 to 41 uA.
 XRap dp ap vss rppd w=1u l=58.1u
 XRan dn an vss rppd w=1u l=58.1u
-* Cross capacitors of 0.830 pF at the nominal trim code 3, wRC = tan(22.5) corrected for the
-* output load at typical. The fixed part is 0.814 of that and the trim bits add 0.062, 0.124
-* and 0.247, each through a PMOS switch on the driver side whose width follows its capacitor.
-XCap ap dn cap_cmim w=21.17u l=21.17u
-XCap0 ap ap0 cap_cmim w=5.80u l=5.80u
-XTap0 ap0 trim0b dn vdda sg13_lv_pmos w=1.5u l=0.13u
-XCap1 ap ap1 cap_cmim w=8.22u l=8.22u
-XTap1 ap1 trim1b dn vdda sg13_lv_pmos w=3.1u l=0.13u
-XCap2 ap ap2 cap_cmim w=11.65u l=11.65u
-XTap2 ap2 trim2b dn vdda sg13_lv_pmos w=6.2u l=0.13u
-XCan an dp cap_cmim w=21.17u l=21.17u
-XCan0 an an0 cap_cmim w=5.80u l=5.80u
-XTan0 an0 trim0b dp vdda sg13_lv_pmos w=1.5u l=0.13u
-XCan1 an an1 cap_cmim w=8.22u l=8.22u
-XTan1 an1 trim1b dp vdda sg13_lv_pmos w=3.1u l=0.13u
-XCan2 an an2 cap_cmim w=11.65u l=11.65u
-XTan2 an2 trim2b dp vdda sg13_lv_pmos w=6.2u l=0.13u
+* Cross capacitors of 0.830 pF at the nominal trim code 8, wRC = tan(22.5) corrected for the
+* output load at typical. The fixed part is 0.728 of that and the trim bits add 0.034, 0.068,
+* 0.136 and 0.272, each through a PMOS switch on the driver side whose width follows its capacitor.
+XCap ap dn cap_cmim w=20.01u l=20.01u
+XCap0 ap ap0 cap_cmim w=4.28u l=4.28u
+XTap0 ap0 trim0b dn vdda sg13_lv_pmos w=0.8u l=0.13u
+XCap1 ap ap1 cap_cmim w=6.08u l=6.08u
+XTap1 ap1 trim1b dn vdda sg13_lv_pmos w=1.7u l=0.13u
+XCap2 ap ap2 cap_cmim w=8.62u l=8.62u
+XTap2 ap2 trim2b dn vdda sg13_lv_pmos w=3.4u l=0.13u
+XCap3 ap ap3 cap_cmim w=12.21u l=12.21u
+XTap3 ap3 trim3b dn vdda sg13_lv_pmos w=6.8u l=0.13u
+XCan an dp cap_cmim w=20.01u l=20.01u
+XCan0 an an0 cap_cmim w=4.28u l=4.28u
+XTan0 an0 trim0b dp vdda sg13_lv_pmos w=0.8u l=0.13u
+XCan1 an an1 cap_cmim w=6.08u l=6.08u
+XTan1 an1 trim1b dp vdda sg13_lv_pmos w=1.7u l=0.13u
+XCan2 an an2 cap_cmim w=8.62u l=8.62u
+XTan2 an2 trim2b dp vdda sg13_lv_pmos w=3.4u l=0.13u
+XCan3 an an3 cap_cmim w=12.21u l=12.21u
+XTan3 an3 trim3b dp vdda sg13_lv_pmos w=6.8u l=0.13u
 * Load that gives the a path the b path's share of the common output load (R times C_L), so the
 * two paths lose the same gain. MIM, so it tracks the cross capacitors.
 XLap ap vss cap_cmim w=3.45u l=3.45u
@@ -31,23 +35,27 @@ XLan an vss cap_cmim w=3.45u l=3.45u
 * 20 kOhm, the top of the range, which keeps these capacitors inside the area budget
 XRbp dp bp vss rppd w=1u l=77.57u
 XRbn dn bn vss rppd w=1u l=77.57u
-* Cross capacitors of 3.831 pF at the nominal trim code 3, wRC = tan(67.5) corrected for the
-* output load at typical. The fixed part is 0.814 of that and the trim bits add 0.062, 0.124
-* and 0.247, each through a PMOS switch on the driver side whose width follows its capacitor.
-XCbp bp dn cap_cmim w=45.55u l=45.55u
-XCbp0 bp bp0 cap_cmim w=12.52u l=12.52u
-XTbp0 bp0 trim0b dn vdda sg13_lv_pmos w=7.1u l=0.13u
-XCbp1 bp bp1 cap_cmim w=17.72u l=17.72u
-XTbp1 bp1 trim1b dn vdda sg13_lv_pmos w=14.2u l=0.13u
-XCbp2 bp bp2 cap_cmim w=25.08u l=25.08u
-XTbp2 bp2 trim2b dn vdda sg13_lv_pmos w=28.4u l=0.13u
-XCbn bn dp cap_cmim w=45.55u l=45.55u
-XCbn0 bn bn0 cap_cmim w=12.52u l=12.52u
-XTbn0 bn0 trim0b dp vdda sg13_lv_pmos w=7.1u l=0.13u
-XCbn1 bn bn1 cap_cmim w=17.72u l=17.72u
-XTbn1 bn1 trim1b dp vdda sg13_lv_pmos w=14.2u l=0.13u
-XCbn2 bn bn2 cap_cmim w=25.08u l=25.08u
-XTbn2 bn2 trim2b dp vdda sg13_lv_pmos w=28.4u l=0.13u
+* Cross capacitors of 3.830 pF at the nominal trim code 8, wRC = tan(67.5) corrected for the
+* output load at typical. The fixed part is 0.728 of that and the trim bits add 0.034, 0.068,
+* 0.136 and 0.272, each through a PMOS switch on the driver side whose width follows its capacitor.
+XCbp bp dn cap_cmim w=43.06u l=43.06u
+XCbp0 bp bp0 cap_cmim w=9.26u l=9.26u
+XTbp0 bp0 trim0b dn vdda sg13_lv_pmos w=3.9u l=0.13u
+XCbp1 bp bp1 cap_cmim w=13.12u l=13.12u
+XTbp1 bp1 trim1b dn vdda sg13_lv_pmos w=7.8u l=0.13u
+XCbp2 bp bp2 cap_cmim w=18.58u l=18.58u
+XTbp2 bp2 trim2b dn vdda sg13_lv_pmos w=15.6u l=0.13u
+XCbp3 bp bp3 cap_cmim w=26.30u l=26.30u
+XTbp3 bp3 trim3b dn vdda sg13_lv_pmos w=31.3u l=0.13u
+XCbn bn dp cap_cmim w=43.06u l=43.06u
+XCbn0 bn bn0 cap_cmim w=9.26u l=9.26u
+XTbn0 bn0 trim0b dp vdda sg13_lv_pmos w=3.9u l=0.13u
+XCbn1 bn bn1 cap_cmim w=13.12u l=13.12u
+XTbn1 bn1 trim1b dp vdda sg13_lv_pmos w=7.8u l=0.13u
+XCbn2 bn bn2 cap_cmim w=18.58u l=18.58u
+XTbn2 bn2 trim2b dp vdda sg13_lv_pmos w=15.6u l=0.13u
+XCbn3 bn bn3 cap_cmim w=26.30u l=26.30u
+XTbn3 bn3 trim3b dp vdda sg13_lv_pmos w=31.3u l=0.13u
 
 * ESTIMATED WIRING
 XWap ap vss cparasitic c=5f

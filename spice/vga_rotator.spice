@@ -1,6 +1,6 @@
 * vga_rotator
-.subckt vga_rotator inp inn outp outn ph0 ph1 ph2 ph3 trim0 trim1 trim2 en ibias vdda vss
-* Nominal trim code 3 (trim2..trim0 = 011). State k = 8 ph3 + 4 ph2 + 2 ph1 + ph0 lags state 0 by
+.subckt vga_rotator inp inn outp outn ph0 ph1 ph2 ph3 trim0 trim1 trim2 trim3 en ibias vdda vss
+* Nominal trim code 8 (trim3..trim0 = 1000). State k = 8 ph3 + 4 ph2 + 2 ph1 + ph0 lags state 0 by
 * 22.5 k degrees at 5 MHz. The outputs sit near 0.88 V at tt.
 
 * BIAS
@@ -15,6 +15,7 @@ XW3 ph3 flip flipb vdda vss vga_rot_switch
 XWT0 trim0 trim0s trim0b vdda vss vga_rot_switch
 XWT1 trim1 trim1s trim1b vdda vss vga_rot_switch
 XWT2 trim2 trim2s trim2b vdda vss vga_rot_switch
+XWT3 trim3 trim3s trim3b vdda vss vga_rot_switch
 XWE en ens enb vdda vss vga_rot_switch
 
 * 180 DEGREES
@@ -23,17 +24,17 @@ XFLIP inp inn fp fn flipb flip vss vga_rot_flip
 * 90 DEGREES
 XC1 fp fn g1p g1n d1p d1n vref enb vss vga_rot_coupling
 XD1 g1p g1n d1p d1n vbp ibias vbna vbpa vdda vss vga_rot_driver
-XS1 d1p d1n s1p s1n sel2 sel2b trim0b trim1b trim2b vdda vss vga_rot_sec90
+XS1 d1p d1n s1p s1n sel2 sel2b trim0b trim1b trim2b trim3b vdda vss vga_rot_sec90
 
 * 45 DEGREES
 XC2 s1p s1n g2p g2n d2p d2n vref enb vss vga_rot_coupling
 XD2 g2p g2n d2p d2n vbp ibias vbna vbpa vdda vss vga_rot_driver
-XS2 d2p d2n s2p s2n sel1 sel1b trim0b trim1b trim2b vdda vss vga_rot_sec45
+XS2 d2p d2n s2p s2n sel1 sel1b trim0b trim1b trim2b trim3b vdda vss vga_rot_sec45
 
 * 22.5 DEGREES
 XC3 s2p s2n g3p g3n d3p d3n vref enb vss vga_rot_coupling
 XD3 g3p g3n d3p d3n vbp ibias vbna vbpa vdda vss vga_rot_driver
-XS3 d3p d3n s3p s3n sel0 sel0b trim0b trim1b trim2b vdda vss vga_rot_sec22
+XS3 d3p d3n s3p s3n sel0 sel0b trim0b trim1b trim2b trim3b vdda vss vga_rot_sec22
 
 * OUTPUT STAGE
 XC4 s3p s3n g4p g4n o4p o4n vref enb vss vga_rot_coupling

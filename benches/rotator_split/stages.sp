@@ -19,10 +19,12 @@ Vsel ph 0 0
 Vt0 t0 0 {(trim % 2 > 0) ? vdd : 0}
 Vt1 t1 0 {(floor(trim / 2) % 2 > 0) ? vdd : 0}
 Vt2 t2 0 {(floor(trim / 4) % 2 > 0) ? vdd : 0}
+Vt3 t3 0 {(floor(trim / 8) % 2 > 0) ? vdd : 0}
 XWS ph sel selb vdda 0 vga_rot_switch
 XWT0 t0 trim0s trim0b vdda 0 vga_rot_switch
 XWT1 t1 trim1s trim1b vdda 0 vga_rot_switch
 XWT2 t2 trim2s trim2b vdda 0 vga_rot_switch
+XWT3 t3 trim3s trim3b vdda 0 vga_rot_switch
 Ven en 0 {vdd}
 XWE en ens enb vdda 0 vga_rot_switch
 Vflip straight 0 {vdd}
@@ -30,10 +32,10 @@ Vflip straight 0 {vdd}
 * STAGE LOADS
 * Each stage under test drives what follows it in the rotator: the next coupling, driver and
 * section, or the output stage into 2 pF. Every network has a bias block of its own.
-.subckt split_tail sp sn vbp ibias vbna vbpa vref enb sel selb trim0b trim1b trim2b vdda vss
+.subckt split_tail sp sn vbp ibias vbna vbpa vref enb sel selb trim0b trim1b trim2b trim3b vdda vss
 XC sp sn gp gn dp dn vref enb vss vga_rot_coupling
 XD gp gn dp dn vbp ibias vbna vbpa vdda vss vga_rot_driver
-XS dp dn op on sel selb trim0b trim1b trim2b vdda vss vga_rot_sec45
+XS dp dn op on sel selb trim0b trim1b trim2b trim3b vdda vss vga_rot_sec45
 XWSP op vss cparasitic c=10f
 XWSN on vss cparasitic c=10f
 XWGP gp vss cparasitic c=5f
@@ -52,7 +54,7 @@ Vfn fin_n 0 dc 0.45 sin(0.45 {-vpeak / 2} 5meg)
 XF fin_p fin_n fp fn 0 straight 0 vga_rot_flip
 XFC fp fn f_gp f_gn f_dp f_dn vref0 enb 0 vga_rot_coupling
 XFD f_gp f_gn f_dp f_dn vbp0 b0 vbna0 vbpa0 vdda 0 vga_rot_driver
-XFS f_dp f_dn f_sp f_sn sel selb trim0b trim1b trim2b vdda 0 vga_rot_sec90
+XFS f_dp f_dn f_sp f_sn sel selb trim0b trim1b trim2b trim3b vdda 0 vga_rot_sec90
 
 * DRIVERS: IDEAL GATE, REAL SECTION AND WHAT FOLLOWS
 Ib1 vdda b1 10u
@@ -60,21 +62,21 @@ XB1 b1 vbp1 vbna1 vbpa1 vref1 vdda 0 vga_rot_bias
 Bd1p d1_gp 0 V = v(vref1) + vpeak / 2 * sin(omega * time)
 Bd1n d1_gn 0 V = v(vref1) - vpeak / 2 * sin(omega * time)
 XD1 d1_gp d1_gn d1_dp d1_dn vbp1 b1 vbna1 vbpa1 vdda 0 vga_rot_driver
-XS1 d1_dp d1_dn d1_sp d1_sn sel selb trim0b trim1b trim2b vdda 0 vga_rot_sec90
-XT1 d1_sp d1_sn vbp1 b1 vbna1 vbpa1 vref1 enb sel selb trim0b trim1b trim2b vdda 0 split_tail
+XS1 d1_dp d1_dn d1_sp d1_sn sel selb trim0b trim1b trim2b trim3b vdda 0 vga_rot_sec90
+XT1 d1_sp d1_sn vbp1 b1 vbna1 vbpa1 vref1 enb sel selb trim0b trim1b trim2b trim3b vdda 0 split_tail
 Ib2 vdda b2 10u
 XB2 b2 vbp2 vbna2 vbpa2 vref2 vdda 0 vga_rot_bias
 Bd2p d2_gp 0 V = v(vref2) + vpeak / 2 * sin(omega * time)
 Bd2n d2_gn 0 V = v(vref2) - vpeak / 2 * sin(omega * time)
 XD2 d2_gp d2_gn d2_dp d2_dn vbp2 b2 vbna2 vbpa2 vdda 0 vga_rot_driver
-XS2 d2_dp d2_dn d2_sp d2_sn sel selb trim0b trim1b trim2b vdda 0 vga_rot_sec45
-XT2 d2_sp d2_sn vbp2 b2 vbna2 vbpa2 vref2 enb sel selb trim0b trim1b trim2b vdda 0 split_tail
+XS2 d2_dp d2_dn d2_sp d2_sn sel selb trim0b trim1b trim2b trim3b vdda 0 vga_rot_sec45
+XT2 d2_sp d2_sn vbp2 b2 vbna2 vbpa2 vref2 enb sel selb trim0b trim1b trim2b trim3b vdda 0 split_tail
 Ib3 vdda b3 10u
 XB3 b3 vbp3 vbna3 vbpa3 vref3 vdda 0 vga_rot_bias
 Bd3p d3_gp 0 V = v(vref3) + vpeak / 2 * sin(omega * time)
 Bd3n d3_gn 0 V = v(vref3) - vpeak / 2 * sin(omega * time)
 XD3 d3_gp d3_gn d3_dp d3_dn vbp3 b3 vbna3 vbpa3 vdda 0 vga_rot_driver
-XS3 d3_dp d3_dn d3_sp d3_sn sel selb trim0b trim1b trim2b vdda 0 vga_rot_sec22
+XS3 d3_dp d3_dn d3_sp d3_sn sel selb trim0b trim1b trim2b trim3b vdda 0 vga_rot_sec22
 XC3 d3_sp d3_sn d3_g4p d3_g4n d3_op d3_on vref3 enb 0 vga_rot_coupling
 XO3 d3_g4p d3_g4n d3_outp d3_outn d3_op d3_on vbp3 b3 vbna3 vbpa3 vdda 0 vga_rot_output
 C3p d3_outp 0 2p
@@ -87,11 +89,11 @@ XB4 b4 vbp4 vbna4 vbpa4 vref4 vdda 0 vga_rot_bias
 XDL vref4 vref4 level level_n vbp4 b4 vbna4 vbpa4 vdda 0 vga_rot_driver
 Bs1p s1_dp 0 V = v(level) + vpeak / 2 * sin(omega * time)
 Bs1n s1_dn 0 V = v(level) - vpeak / 2 * sin(omega * time)
-XSS1 s1_dp s1_dn s1_sp s1_sn sel selb trim0b trim1b trim2b vdda 0 vga_rot_sec90
-XTS1 s1_sp s1_sn vbp4 b4 vbna4 vbpa4 vref4 enb sel selb trim0b trim1b trim2b vdda 0 split_tail
+XSS1 s1_dp s1_dn s1_sp s1_sn sel selb trim0b trim1b trim2b trim3b vdda 0 vga_rot_sec90
+XTS1 s1_sp s1_sn vbp4 b4 vbna4 vbpa4 vref4 enb sel selb trim0b trim1b trim2b trim3b vdda 0 split_tail
 Bs3p s3_dp 0 V = v(level) + vpeak / 2 * sin(omega * time)
 Bs3n s3_dn 0 V = v(level) - vpeak / 2 * sin(omega * time)
-XSS3 s3_dp s3_dn s3_sp s3_sn sel selb trim0b trim1b trim2b vdda 0 vga_rot_sec22
+XSS3 s3_dp s3_dn s3_sp s3_sn sel selb trim0b trim1b trim2b trim3b vdda 0 vga_rot_sec22
 XCS3 s3_sp s3_sn s3_g4p s3_g4n s3_op s3_on vref4 enb 0 vga_rot_coupling
 XOS3 s3_g4p s3_g4n s3_outp s3_outn s3_op s3_on vbp4 b4 vbna4 vbpa4 vdda 0 vga_rot_output
 CS3p s3_outp 0 2p
