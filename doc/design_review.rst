@@ -328,3 +328,85 @@ Four-channel slice plan
        low; the buffer hold comes with channel enable
      - the enable-to-settled bench comes with channel enable
        (signoff/pending)
+
+Slice over the corners
+----------------------
+
+C1 to C10 came from running the slice's first cut at slow_cold and fast_hot with every trim code, in
+mismatch and with its crosstalk bench under mismatch, and from one more reading of the plan and the
+netlists. C7 and C8 belong to channel enable and stand in signoff/pending with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The 3-bit trim (6.2 % a code, nominal code 3) left slow_cold wanting
+       code 1 and slice_band_rms at 1.04 and 1.13 deg at the corners.
+     - fails slice_band_rms at the corners
+     - 4 bits of about 3.4 % with the nominal at code 8; 24-bit word; the
+       search keeps the code with the smallest largest ratio of the three
+       phase rows to their limits. The fast passives still want code 14, one
+       code from the top (doc/failures.md, slice_trim_range in pending)
+     - ``trim_search`` rows trim_distance, trim_phase_rms, trim_phase_worst
+       and trim_band_rms at three corners; slice_ctrl_bench with 24 bits
+   * - C2
+     - rotator_hd3 read 42.0 dB at slow_cold in the states of the 90 degree
+       section's b path.
+     - fails rotator_hd3 at slow_cold
+     - split by stage (``make rotator-split``): the 42 dB was the drivers'
+       common-mode loop oscillating near 240 MHz, with the class AB bias
+       short at slow_cold. Loops compensated, bias replicas corrected,
+       pull-ups widened (rotator_hd3 attempts 1 and 2 in doc/failures.md)
+     - rotator_hd3 and slice_hd3 at three corners; misses stand in
+       signoff/pending with their figures
+   * - C3
+     - The rotator peaked 2.9 dB near 50 MHz at slow_cold, and no loop-gain
+       run existed for the class AB drivers.
+     - stability margin unknown
+     - Miller capacitors of about 220 fF in the drivers and 390 fF in the
+       output stage
+     - ``driver_margin`` rows driver_margin_deg and output_margin_deg, and
+       rotator_peaking over the 16 states, at three corners
+   * - C4
+     - slice_crosstalk read the solver's floor on the nominal slice.
+     - the row could not fail
+     - crosstalk taken from mismatch samples, in AC and in a transient with
+       the aggressor at full scale and at twenty times full scale for 0.5 us
+     - slice_crosstalk on 30 samples and slice_crosstalk_tran on 3 samples,
+       at three corners
+   * - C5
+     - The plan took the drivers and couplings as 15 nV/rtHz at the
+       rotator's output; the output stage and drivers measure about 27 and
+       22.
+     - fails slice_noise
+     - arithmetic corrected in the plan; attempt 3 (the output stage's gain
+       moved into the first driver) recorded in doc/failures.md and not
+       kept, since HD3 fell to 45 to 49 dB
+     - slice_noise at three corners with its contributors; the miss stands in
+       signoff/pending
+   * - C6
+     - A code found by the search reached no other bench.
+     - rows judged at a code the part never runs
+     - a trim parameter on each corner of signoff/slice.limits.toml, read by
+       every slice deck and sent in the transient's word
+     - trim_distance at three corners
+   * - C9
+     - The channel's and the rotator's third harmonics can add in amplitude,
+       so the two block rows met together could leave the slice under 55 dB.
+     - a slice HD3 row would fail with both block rows met
+     - slice_hd3, channel and rotator together, worst of states 0 to 7
+     - slice_hd3 at three corners
+   * - C10
+     - rst_n clears the word as well as the gain code, so a reset used as a
+       mute between lines disables every channel.
+     - a user's reset costs a reload and a wake-up
+     - the datasheet gives a line's mute as a start with start_code 0 and
+       step_clocks 0, and rst_n as the power-on reset of both
+     - slice_ctrl_bench cases "reset in a ramp" and "mute after a load";
+       datasheet, Four-channel slice controller

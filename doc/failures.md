@@ -265,3 +265,7 @@ The followers and Miller capacitors stay as in commit 6078c27, and the pull-ups 
 rotator_ac at tt gives 0.011 degree rms, 0.022 degree worst and 0.351 degree band rms, so the phase rows did not move. The worst states at slow_cold are 1 to 3 (56.2 to 56.8 dB), where the 45 degree section takes its b path or the 22.5 degree section its b path with the 45 degree a path. Power at tt rose by 15 uW, which adds about 60 uW to the slice. This version is kept, and rotator_hd3 still misses 60 dB at slow_cold by 3.8 dB.
 
 Screening runs at slow_cold that were not kept: a Miller capacitor of 50 to 220 fF with 10 or 20 kOhm in series left the common-mode margin at 11 to 28 degrees near 280 MHz while the differential loop kept 55 to 69 degrees, so the common mode needs the capacitor at high frequency. A follower of 64/0.3 lost 1.6 dB and one of 16/0.3 gained 0.6 dB. Pull-ups at 24/0.25 gained 0.5 dB and cost 9 degrees of common-mode margin.
+
+## Trim range one code short at the fast passives
+
+The 4-bit trim (about 3.4 % of the lattice capacitance a code, nominal code 8) was sized from the review's estimate that slow_cold and fast_hot would want codes 3 to 4 and 11 to 12. The trim search (`signoff sim signoff/slice.toml trim_search`, schematic, commit of the 4-bit trim) found code 8 at tt, code 3 at slow_cold and code 14 at fast_hot, and at the crossings code 3 with the passives slow (ff, 1.14 V, 70 C) and code 14 with them fast (ss at 1.14 V and 70 C, ss at 1.26 V and 0 C). The passives' corner sets the code almost alone, and the fast passives need about 22 % more capacitance against 16 % less for the slow ones, so the range is lopsided about the nominal. At code 14 only one code is left at the top, against the two that the plan asks for. The phase rows still hold there (0.27 degree rms, 0.47 worst, 0.24 band at fast_hot). A step near 4 % with the nominal at code 7 (0.72 to 1.32 of the capacitance) would put the extremes near codes 3 and 12. That change is not made yet, and the row slice_trim_range in signoff/pending holds it.
