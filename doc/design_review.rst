@@ -408,5 +408,5 @@ netlists. C7 and C8 belong to channel enable and stand in signoff/pending with i
      - a user's reset costs a reload and a wake-up
      - the datasheet gives a line's mute as a start with start_code 0 and
        step_clocks 0, and rst_n as the power-on reset of both
-     - slice_ctrl_bench cases "reset in a ramp" and "mute after a load";
+     - slice_ctrl_bench cases "reset in a ramp after a load" and "mute after a load";
        datasheet, Four-channel slice controller
