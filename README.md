@@ -2,7 +2,7 @@
 
 reechogain is a stepped time-gain-compensation VGA for one ultrasound receive channel on IHP SG13G2. It gives eight gain codes from 0 to 18 dB at 5 MHz, and its phase does not move when the code changes, so a delay-and-sum beamformer sees matched channels while the gain ramps through an echo.
 
-Beside the channel stands a four-channel slice. Each channel is followed by an all-pass ladder phase rotator of 16 states 22.5 degrees apart, one sequencer ramps the four gains together, and one shift register sets each channel's phase state and enable and the slice's RC trim. A delay-and-sum beamformer steers with the rotators at 5 MHz while the gain ramps. The slice is a first cut, judged at tt on its schematic (see Four-channel slice).
+Beside the channel stands a four-channel slice. Each channel is followed by an all-pass ladder phase rotator of 16 states 22.5 degrees apart, one sequencer ramps the four gains together, and one shift register sets each channel's phase state and enable and the slice's RC trim. A delay-and-sum beamformer steers with the rotators at 5 MHz while the gain ramps. The slice is judged on its schematic at the three corners, and five of its rows are still missed (see Four-channel slice).
 
 The gain is set by counting matched transconductor halves. Each of the eight unit cells holds two degenerated NMOS half-pairs, A and B, each followed by a quad of cascode switches. Half A always steers straight into the summing nodes. Half B steers straight when its cell is on and crossed when it is off, so an off cell cancels itself. Every tail, switch and junction stays on the summing nodes at every code, and the node's current, capacitance and common-mode operating point do not depend on the code. Code 0 mutes the channel with all currents unchanged.
 
@@ -28,38 +28,46 @@ The stack from vss is a cascoded tail, the degeneration, the input device, the c
  in0 --> [vga_analog 0] --> [flip 180] --> [90] --> [45] --> [22.5] --> [output stage] --> out0 (2 pF a side)
  in1 ... in3: the same
  clk, rst_n, start, start_code, step_clocks --> [vga_slice_ctrl: sequencer] --> therm[7:0] to all four channels
- sdi, load --> [vga_slice_ctrl: 23-bit shift register] --> phase[3:0] and enable for each channel, trim[2:0]
+ sdi, load --> [vga_slice_ctrl: 24-bit shift register] --> phase[3:0] and enable for each channel, trim[3:0]
 ```
 
-Each section of the rotator (`spice/vga_rot_*.spice`, `doc/rotator.md`) holds two first-order lattices, a and b, on one low-impedance driver in every state, at wRC = tan(45 - t/4) and tan(45 + t/4), so a step has no first-order error in RC or frequency. A select pair passes a or b on, the flip is a pass quad, and every driver is AC-coupled with a switch that shorts its bias resistor while the channel's enable is low. An output stage with a gain of 1.3 drives 2 pF a side at about 0.88 V common mode. The controller (`rtl/vga_slice_ctrl.sv`) holds the channel's sequencer unchanged and a 23-bit register, sent from phase3's most significant bit to trim's least, that takes effect on the first clock edge after load falls. The slice's bias (`spice/vga_slice_bias.spice`) copies the one 10 uA iref into a reference for each channel and a bias for its rotator.
+Each section of the rotator (`spice/vga_rot_*.spice`, `doc/rotator.md`) holds two first-order lattices, a and b, on one low-impedance driver in every state, at wRC = tan(45 - t/4) and tan(45 + t/4), so a step has no first-order error in RC or frequency. A select pair passes a or b on, the flip is a pass quad, and every driver is AC-coupled with a switch that shorts its bias resistor while the channel's enable is low. An output stage with a gain of 1.3 drives 2 pF a side at about 0.88 V common mode. The controller (`rtl/vga_slice_ctrl.sv`) holds the channel's sequencer unchanged and a 24-bit register, sent from phase3's most significant bit to trim's least, that takes effect on the first clock edge after load falls. rst_n clears the word as well as the gain code, so a line's mute between echoes is a start with start_code 0 and step_clocks 0 (`doc/datasheet.md`). Every lattice's capacitance is trimmed by one 4-bit code for the slice, about 3.4 % a code with the nominal at code 8. The trim search (`benches/trim_search.py`) runs channel 0's path at every code and keeps the code with the smallest largest ratio of the three phase rows to their limits. Each corner of `signoff/slice.limits.toml` carries the code that the part would run at (8 at tt, 3 at slow_cold, 14 at fast_hot), every slice deck reads it, and the row trim_distance holds the search to it. The slice's bias (`spice/vga_slice_bias.spice`) copies the one 10 uA iref into a reference for each channel and a bias for its rotator.
 
 | Port | Dir | Level | Function |
 |---|---|---|---|
 | inp0..3, inn0..3, vcmi0..3 | in, out | as the channel's | four channel inputs and their common-mode references |
-| outp0..3, outn0..3 | out | common mode about 0.88 V at tt | rotator outputs into 2 pF a side, 0.4 Vpp differential full scale |
+| outp0..3, outn0..3 | out | common mode 0.86 to 0.97 V over the corners (0.91 V at tt) | rotator outputs into 2 pF a side, 0.4 Vpp differential full scale |
 | iref | in | 10 uA | one reference for the slice |
 | clk, rst_n, start, start_code[3:0], step_clocks[7:0], at_top | | as the channel's | the shared gain ramp |
 | sdi, load | in | | sdi shifts in on rising clk edges while load is high; the word takes effect on the first edge after load falls |
 | vdda, vddd, vss | supply | 1.14 to 1.26 V | |
 
-Every slice figure below is from `signoff run signoff/slice.toml` in the CI run on a clean clone of commit 51c324e (`bash .ci/run` with HOME unset, 971 s, SIGNOFF OPEN with slice_noise the only open row), at tt on the schematic: the channels' core, load and buffer are their extractions as in the channel's configuration, and the rotators, the slice bias and the controller's output buffers are schematics. The controller runs in d_cosim in the transient. Every row is the project's own and is judged at tt only in this first cut, and signoff/pending lists the other corners.
+Every slice figure below is from `signoff run signoff/slice.toml` in the CI run on a clean clone of commit b4840e5 (`bash .ci/run` with HOME unset, exit 0, SIGNOFF OPEN with every open row in signoff/pending), on the schematic: the channels' core, load and buffer are their extractions as in the channel's configuration, and the rotators, the slice bias and the controller's output buffers are schematics. The controller runs in d_cosim in the transient. Every row is the project's own. Each corner runs at its own trim code (8, 3 and 14), and mismatch rows draw 30 fixed-seed samples at each corner (3 for the transient crosstalk). The output common mode (op at code 8, channel 0's path, `signoff sim`) is 0.914 V at tt, 0.864 V at slow_cold and 0.970 V at fast_hot.
 
-| Row | Limit | tt | Status |
-|---|---|---|---|
-| slice_phase_rms (deg) | at most 0.5 | 0.015 | met |
-| slice_phase_worst (deg) | at most 1.0 | 0.024 | met |
-| slice_band_rms (deg, 4.5 and 5.5 MHz) | at most 1.0 | 0.364 | met |
-| slice_gain_rms (dB) | at most 0.1 | 0.0002 | met |
-| rotator_hd3 (dB rejection, one rotator) | at least 60 | 62.6 | met |
-| slice_gain_step_error (dB, states 0 and 15) | at most 0.2 | 0.000008 | met |
-| slice_phase_spread (deg, states 0 and 15) | at most 1.0 | 0.00003 | met |
-| slice_noise (nV/rtHz, state 0) | at most 8 | 9.80 | missed, in signoff/pending |
-| slice_power (mW) | at most 9.0 | 8.75 | met |
-| slice_crosstalk (dB, AC) | at most -60 | -234 | met |
-| slice_transient (deg, four loaded states through the ramp) | at most 2.0 | 0.161 | met |
-| slice_ctrl_bench (failures, RTL and netlist) | 0 | 0 | met |
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| slice_phase_rms (deg) | at most 0.5 | 0.037 | 0.287 | 0.274 | met |
+| slice_phase_worst (deg) | at most 1.0 | 0.062 | 0.489 | 0.472 | met |
+| slice_band_rms (deg, 4.5 and 5.5 MHz) | at most 1.0 | 0.320 | 0.681 | 0.242 | met |
+| slice_gain_rms (dB) | at most 0.1 | 0.010 | 0.022 | 0.008 | met |
+| slice_gain_step_error (dB, states 0 and 15) | at most 0.2 | 0.00001 | 0.000003 | 0.0004 | met |
+| slice_phase_spread (deg, states 0 and 15) | at most 1.0 | 0.00003 | 0.00006 | 0.0012 | met |
+| trim_distance (codes, search against the corner's code) | 0 | 0 | 0 | 0 | met |
+| rotator_hd3 (dB, one rotator) | at least 60 | 60.9 | 56.1 | 62.1 | missed at slow_cold |
+| slice_hd3 (dB, channel and rotator) | at least 55 | 54.6 | 52.5 | 56.5 | missed at tt and slow_cold |
+| driver_margin_deg, output_margin_deg | at least 60 | 73.5, 73.3 | 76.6, 69.7 | 66.9, 75.0 | met |
+| rotator_peaking (dB, 1 MHz to 2 GHz, 16 states) | at most 1 | 0.51 | 0.63 | 0.39 | met |
+| slice_noise (nV/rtHz, state 0) | at most 8 | 9.74 | 9.66 | 10.27 | missed |
+| slice_power (mW, tt) | at most 9.0 | 8.92 | | | met |
+| slice_transient (deg, four loaded states through the ramp) | at most 2.0 | 0.25 | 0.63 | 0.64 | met |
+| slice_crosstalk (dB, AC, worst of 30 samples) | at most -60 | -156.8 | -154.9 | -155.5 | met |
+| slice_crosstalk_tran (dB, worst of 3 samples) | at most -60 | -121.0 | -116.3 | -119.0 | met |
+| slice_match, slice_match_b (deg, sigma, states 0 and 7) | at most 0.5 | 0.18, 0.13 | 0.19, 0.13 | 0.17, 0.13 | met |
+| slice_match_phase_rms (deg, every sample) | at most 0.5 | 0.255 | 0.529 | 0.489 | missed at slow_cold |
+| slice_match_phase_worst (deg, every sample) | at most 1.0 | 0.422 | 0.884 | 0.845 | met |
+| slice_ctrl_bench (failures, RTL and netlist) | 0 | 0 | | | met |
 
-slice_noise misses because the rotator adds 7.2 nV/rtHz referred to the VGA input against its budget of 4, and it stands in signoff/pending. The crosstalk figure is from AC, where the differential channels pass almost nothing into the shared supplies, so it says little about large-signal coupling. The planted faults (two section selects exchanged in channel 0, the shift register slipped by one bit) fail slice_phase_rms and slice_ctrl_bench. Not built yet: the corners with the trim search, slice_match, channel enable with its disabled-current and wake-up rows. The slice transient takes about six minutes of CPU, over the five that a bench should take (doc/failures.md).
+Every missed row stands in signoff/pending with its figure and reason. slice_noise misses because the rotator adds about 7 nV/rtHz referred to the VGA input against its budget of 4. rotator_hd3 read 42 dB at slow_cold in the first cut, which turned out to be the drivers' common-mode loops oscillating near 240 MHz. Their Miller capacitors now give at least 66 degrees of margin, and what remains is the drivers' own distortion, so slice_hd3 misses as well, because the channel's and the rotator's third harmonics add in amplitude in the worst state. slice_match_phase_rms misses on one sample of 30 at slow_cold, where the shared trim code leaves 0.29 degree rms before mismatch. The fast passives want trim code 14, one code from the top. The planted faults (two section selects exchanged in channel 0, the shift register slipped by one bit) fail slice_phase_rms and slice_ctrl_bench. Not built yet: channel enable with its disabled-current and wake-up rows, the trim search on each mismatch sample, and the slice at the crossings in `make crossings`. The slice transient takes about four minutes of CPU a corner at a 2.5 ns step cap (`doc/failures.md`).
 
 ## Ports
 

@@ -15,21 +15,21 @@ inp/inn --> [flip] --> [coupling] --> [driver] --> [90: a | b] --> [coupling] --
 - The lattices pass their driver's DC level through R, so every driver and the output stage is AC-coupled. The couplings' gates are biased from vref through 1.2 MOhm, and a switch shorts each resistor while en is low.
 - The output stage is the driver's follower with a divider from its output to its source. Its gain of about 1.3 makes up for the couplings and the drivers, so the rotator ends near 0 dB.
 
-State k = 8 ph3 + 4 ph2 + 2 ph1 + ph0 lags state 0 by 22.5 k degrees at 5 MHz. A section's bit selects its b path (the larger lag) when high. The nominal trim code is 3 (trim2..trim0 = 011). The output common mode is about 0.88 V at tt.
+State k = 8 ph3 + 4 ph2 + 2 ph1 + ph0 lags state 0 by 22.5 k degrees at 5 MHz. A section's bit selects its b path (the larger lag) when high. The nominal trim code is 8 (trim3..trim0 = 1000). The output common mode is 0.91 V at tt, 0.86 V at slow_cold and 0.97 V at fast_hot.
 
 ## Ports
 
 | Port | Dir | Level | Function |
 |---|---|---|---|
 | inp, inn | in | 0.45 V common mode at tt, 0.4 Vpp differential | the channel's buffer outputs, AC-coupled inside |
-| outp, outn | out | about 0.88 V common mode, 0.4 Vpp differential | into 2 pF a side |
+| outp, outn | out | 0.86 to 0.97 V common mode over the corners, 0.4 Vpp differential | into 2 pF a side |
 | ph0, ph1, ph2, ph3 | in | 1.2 V logic | 22.5, 45, 90 and 180 degree sections, 1 = b path or crossed |
-| trim0, trim1, trim2 | in | 1.2 V logic | RC trim of every lattice, nominal 3 |
+| trim0, trim1, trim2, trim3 | in | 1.2 V logic | capacitance trim of every lattice, nominal 8 |
 | en | in | 1.2 V logic | 1 = enabled, 0 shorts the couplings' bias resistors |
 | ibias | in | 10 uA into the pin | the rotator's only bias |
 | vdda, vss | supply | 1.2 V, ground | |
 
-The port order is `inp inn outp outn ph0 ph1 ph2 ph3 trim0 trim1 trim2 en ibias vdda vss`.
+The port order is `inp inn outp outn ph0 ph1 ph2 ph3 trim0 trim1 trim2 trim3 en ibias vdda vss`.
 
 ## Sizes
 
@@ -42,8 +42,8 @@ Lattice values at the nominal trim code. The a paths carry most of the noise and
 | 22.5 | 15 kOhm | 1.696 pF | 20 kOhm | 1.915 pF | 35 fF |
 
 - The common output load (select junctions, the coupling, wire) costs each path gain in proportion to its R, so the b path loses more. A small MIM capacitor on each a output equalises the two, which took the gain spread from 0.10 dB rms to zero.
-- Each cross capacitor is a fixed part of 0.814 and trim bits of 0.062, 0.124 and 0.247 of its value at code 3, which is exact at tt. The codes run from 0.81 to 1.25 of that value in steps of 6.2 %, so they cover RC from 0.80 to 1.23 of typical, and rppd with cmim spans 0.81 to 1.21. The bit switches are PMOS on the driver side, 3 um per 100 fF.
-- The drivers are class AB flipped followers. The follower is a PMOS at 40 uA with its n-well on its source, and its drain drives the NMOS pull-down directly and the PMOS pull-up through a floating pair. Two replica stacks in vga_rot_bias set the output devices to 60 and 20 uA at rest. A 38 fF Miller capacitor on the pull-up gate keeps the loop from ringing.
+- Each cross capacitor is a fixed part of 0.728 and trim bits of 0.034, 0.068, 0.136 and 0.272 of its value at code 8, which is exact at tt. The codes run from 0.73 to 1.24 of that value in steps of 3.4 %. The bit switches are PMOS on the driver side, their widths following their capacitors. The trim search puts slow_cold at code 3 and fast_hot at code 14, one code from the top (doc/failures.md, Trim range one code short at the fast passives).
+- The drivers are class AB flipped followers. The follower is a PMOS at 40 uA with its n-well on its source, and its drain drives the NMOS pull-down directly and the PMOS pull-up (96/0.5) through a floating pair. Two replica stacks in vga_rot_bias set the output devices to 60 and 20 uA at rest. A Miller capacitor of about 220 fF on the pull-up gate (about 390 fF in the output stage) holds the common-mode loop, which carries almost none of the lattices' load, at 66 degrees of margin or more at every corner (driver_margin).
 - The driver's output impedance is 26 to 28 Ohm a side at 5 MHz, against the 3 % limit of 93 to 112 Ohm for these sections. The peak section currents at full scale are 27 to 32 uA, against 67 uA of standing current a side.
 - The couplings are 1.18 pF with 1.2 MOhm of rppd (about 1.4 us). The resistors' body terminal is on the driver output, which follows the gate, so their distributed capacitance does not divide the signal.
 
@@ -95,7 +95,7 @@ About 0.016 degree rms a femtofarad, so the drawn rotator must hold the non-trac
 
 ## Open items
 
-- Corners, crossings and mismatch were not run. The trim search that picks the code at each corner is not written.
+- The corners and mismatch are judged in signoff/slice.toml, and the README gives their figures. rotator_hd3 reads 56.1 dB at slow_cold against 60 (two attempts in doc/failures.md). The figures in Results at tt above are from the first cut at the 3-bit trim and are kept as that cut's record.
 - Noise is 7.2 nV/rtHz referred to the input against 4. The a lattices' resistors alone give 4.7 at 15 kOhm, and the drivers, the output stage and the couplings about 5.4. R_a was raised from 10 to 15 kOhm while the drivers were class A, to cut their peak current. With the class AB drivers 10 kOhm should be tried again, although it adds about 5 pF and the capacitance would then exceed 45 pF.
 - The channel's buffer was not simulated into the rotator's input, and en was not exercised in a transient.
 - Stability was checked by the peaking figure and by a transient with a 0.1 ns step. No loop-gain run exists yet.
