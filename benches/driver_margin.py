@@ -3,16 +3,16 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+# The sign-off tool runs this from the project root, where the package need not
+# be installed, so the source tree is put on the path first.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from reechogain.decks import ENDS, INCLUDE, SUBCKT, run_ngspice  # noqa: E402
+
 FOLLOWER = re.compile(r"^(XMF[PN])\s+(\S+)\s", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
-INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-FAILURE = re.compile(r"^\s*Error\b|simulation interrupted|no simulations run|aborted|timestep too small",
-                     re.IGNORECASE)
 STAGES = {"xd1": "driver", "xd2": "driver", "xd3": "driver", "xout": "output"}
 TYPES = {"vga_rot_driver": "driver", "vga_rot_output": "output"}
 MODES = {"dm": -1, "cm": 1}
@@ -66,8 +66,6 @@ def rotator_lines(root: Path) -> list[str]:
                 if words and words[0].upper().startswith("X") and words[-1].lower() in TYPES:
                     inner = inner.rstrip() + "_probe"
                 lines.append(inner)
-        elif re.match(r"^\s*\.param\s+trim\s*=", line, re.IGNORECASE):
-            continue
         else:
             lines.append(line)
     return lines
@@ -151,15 +149,7 @@ def main() -> int:
     deck += [probe_copy(text, name) for name in TYPES]
     deck += rotator_lines(root)
     deck += [f".param trim={trim:g}"] + control()
-    (folder / "margin.sp").write_text("\n".join(deck) + "\n")
-
-    log = folder / "margin.log"
-    with log.open("w") as output:
-        status = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
-    if status != 0 or failures:
-        raise RuntimeError(f"ngspice failed ({'; '.join(failures[:3]) or status}), see {log}")
+    run_ngspice("margin", "\n".join(deck) + "\n", folder)
 
     worst = {}
     for state in STATES:

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,44 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from reechogain.model import (ACTIVE_CODES, BLOCK_FILES, BUFFER_NAMES, CELL_NAMES, CELLS, CODES,  # noqa: E402
                               LOAD_NAMES, WIRE_NAMES, Model, build_model, phase_difference_deg,
                               read_figures, wire_capacitance, worst_gain_error)
+from reechogain.decks import defined_subckts, resolve, run_ngspice  # noqa: E402
 
 DECKS = Path("benches/model")
 REFERENCE_CURRENT = 10e-6
-INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
-FAILURE = re.compile(r"^\s*Error\b|simulation interrupted|no simulations run|aborted|timestep too small",
-                     re.IGNORECASE)
 CHANNEL_NAMES = [f"channel_gain_{part}_{code}" for code in CODES for part in ("re", "im")]
 
 
 # DECKS
-
-def defined_subckts(text: str) -> set[str]:
-    return {match[1].lower() for match in map(SUBCKT.match, text.splitlines()) if match}
-
-
-def resolve(path: Path, root: Path, held: set[str]) -> list[str]:
-    """Deck lines with every $ROOT include inlined, less the subcircuits that the netlist holds.
-
-    A block that signoff supplies in $SIGNOFF_NETLIST (a drawn core's half-pairs and quads, once
-    extracted) is taken from there, and the project's schematic copy in spice/ is left out.
-    """
-    lines = []
-    skipping = False
-    for line in (root / path).read_text().splitlines():
-        include = INCLUDE.match(line)
-        subckt = SUBCKT.match(line)
-        if include:
-            lines += resolve(Path(include[1]), root, held)
-        elif subckt and subckt[1].lower() in held:
-            skipping = True
-        elif skipping:
-            skipping = not ENDS.match(line)
-        else:
-            lines.append(line)
-    return lines
-
 
 def render(name: str, root: Path, header: Path, netlist: Path, held: set[str], params: dict[str, float]) -> str:
     title, *body = resolve(DECKS / f"{name}.sp", root, held)
@@ -60,20 +28,7 @@ def render(name: str, root: Path, header: Path, netlist: Path, held: set[str], p
 
 
 def simulate(name: str, deck: str, folder: Path) -> Path:
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / BLOCK_FILES.get(name, f"{name}.log")
-    errors = log.with_suffix(".err")
-
-    # ngspice's notes on stderr would split the figure lines if both went to one file
-    with log.open("w") as output, errors.open("w") as error_output:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                stderr=error_output).returncode
-    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if status != 0 or failures:
-        detail = "; ".join(failures[:3]) or f"exit status {status}"
-        raise RuntimeError(f"ngspice run {name} failed ({detail}), see {log}")
-    return log
+    return run_ngspice(name, deck, folder, BLOCK_FILES.get(name))
 
 
 # WIRE CAPACITANCE

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,41 +8,15 @@ from pathlib import Path
 # be installed, so the source tree is put on the path first.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+from reechogain.decks import defined_subckts, resolve, run_ngspice  # noqa: E402
 from reechogain.trim import CODES, best_code, phase_figures, read_phases, trim_distance  # noqa: E402
 
 OPERATING_POINT = Path("benches/trim_search_op.sp")
 SEARCH = Path("benches/trim_search.sp")
-INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
-FAILURE = re.compile(r"^\s*Error\b|simulation interrupted|no simulations run|aborted|timestep too small",
-                     re.IGNORECASE)
 NODE_VOLTAGE = re.compile(r"^([a-z0-9_.]+) = (\S+)$", re.IGNORECASE)
 
 
 # DECKS
-
-def defined_subckts(text: str) -> set[str]:
-    return {match[1].lower() for match in map(SUBCKT.match, text.splitlines()) if match}
-
-
-def resolve(path: Path, root: Path, held: set[str]) -> list[str]:
-    """Deck lines with every $ROOT include inlined, less the subcircuits that the netlist holds."""
-    lines = []
-    skipping = False
-    for line in (root / path).read_text().splitlines():
-        include = INCLUDE.match(line)
-        subckt = SUBCKT.match(line)
-        if include:
-            lines += resolve(Path(include[1]), root, held)
-        elif subckt and subckt[1].lower() in held:
-            skipping = True
-        elif skipping:
-            skipping = not ENDS.match(line)
-        else:
-            lines.append(line)
-    return lines
-
 
 def render(path: Path, root: Path, header: Path, netlist: Path, held: set[str], extra: list[str]) -> str:
     title, *body = resolve(path, root, held)
@@ -51,19 +24,7 @@ def render(path: Path, root: Path, header: Path, netlist: Path, held: set[str], 
 
 
 def simulate(name: str, deck: str, folder: Path) -> str:
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    errors = log.with_suffix(".err")
-    with log.open("w") as output, errors.open("w") as error_output:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                stderr=error_output).returncode
-    text = log.read_text(errors="replace")
-    failures = [line.strip() for line in (text + errors.read_text(errors="replace")).splitlines()
-                if FAILURE.search(line)]
-    if status != 0 or failures:
-        detail = "; ".join(failures[:3]) or f"exit status {status}"
-        raise RuntimeError(f"ngspice run {name} failed ({detail}), see {log}")
-    return text
+    return run_ngspice(name, deck, folder).read_text(errors="replace")
 
 
 def nodesets(listing: str) -> list[str]:
