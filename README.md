@@ -42,7 +42,7 @@ Each section of the rotator (`spice/vga_rot_*.spice`, `doc/rotator.md`) holds tw
 | sdi, load | in | | sdi shifts in on rising clk edges while load is high; the word takes effect on the first edge after load falls |
 | vdda, vddd, vss | supply | 1.14 to 1.26 V | |
 
-Every slice figure below is from `signoff run signoff/slice.toml` in the CI run on a clean clone of commit b4840e5 (`bash .ci/run` with HOME unset, exit 0, SIGNOFF OPEN with every open row in signoff/pending), on the schematic: the channels' core, load and buffer are their extractions as in the channel's configuration, and the rotators, the slice bias and the controller's output buffers are schematics. The controller runs in d_cosim in the transient. Every row is the project's own. Each corner runs at its own trim code (8, 3 and 14), and mismatch rows draw 30 fixed-seed samples at each corner (3 for the transient crosstalk). The output common mode (op at code 8, channel 0's path, `signoff sim`) is 0.914 V at tt, 0.864 V at slow_cold and 0.970 V at fast_hot.
+Every slice figure below is from `signoff run signoff/slice.toml` in the CI run on a clean clone of commit b4840e5, repeated with identical figures on 3b648e4 (`bash .ci/run` with HOME unset, exit 0, SIGNOFF OPEN with every open row in signoff/pending), on the schematic: the channels' core, load and buffer are their extractions as in the channel's configuration, and the rotators, the slice bias and the controller's output buffers are schematics. The controller runs in d_cosim in the transient. Every row is the project's own. Each corner runs at its own trim code (8, 3 and 14), and mismatch rows draw 30 fixed-seed samples at each corner (3 for the transient crosstalk). The output common mode (op at code 8, channel 0's path, `signoff sim`) is 0.914 V at tt, 0.864 V at slow_cold and 0.970 V at fast_hot.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

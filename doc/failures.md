@@ -269,3 +269,11 @@ Screening runs at slow_cold that were not kept: a Miller capacitor of 50 to 220 
 ## Trim range one code short at the fast passives
 
 The 4-bit trim (about 3.4 % of the lattice capacitance a code, nominal code 8) was sized from the review's estimate that slow_cold and fast_hot would want codes 3 to 4 and 11 to 12. The trim search (`signoff sim signoff/slice.toml trim_search`, schematic, commit of the 4-bit trim) found code 8 at tt, code 3 at slow_cold and code 14 at fast_hot, and at the crossings code 3 with the passives slow (ff, 1.14 V, 70 C) and code 14 with them fast (ss at 1.14 V and 70 C, ss at 1.26 V and 0 C). The passives' corner sets the code almost alone, and the fast passives need about 22 % more capacitance against 16 % less for the slow ones, so the range is lopsided about the nominal. At code 14 only one code is left at the top, against the two that the plan asks for. The phase rows still hold there (0.27 degree rms, 0.47 worst, 0.24 band at fast_hot). A step near 4 % with the nominal at code 7 (0.72 to 1.32 of the capacitance) would put the extremes near codes 3 and 12. That change is not made yet, and the row slice_trim_range in signoff/pending holds it.
+
+## Slice HD3 under 55 dB
+
+slice_hd3 (channel 0 and its rotator together, 0.4 Vpp differential out, worst of states 0 to 7) read 54.6 dB at tt, 52.5 dB at slow_cold and 56.5 dB at fast_hot in the CI run on b4840e5, against 55. The channel alone gives 57.2 dB at slow_cold and the rotator alone 56.1 dB there. The two third harmonics reach the output with different phases in each state, because the a and b paths turn 15 MHz by other amounts than three times their 5 MHz lag, and in the worst state they add nearly in amplitude. The fix is the rotator's own linearity, near 64 dB at tt and 68 dB at slow_cold, which rotator_hd3 attempts 1 and 2 did not reach. The row stands in signoff/pending.
+
+## One mismatch sample over slice_phase_rms at slow_cold
+
+slice_match_phase_rms judges every one of 30 mismatch samples at the corner's shared trim code. At slow_cold, sample 11 read 0.529 degree rms against 0.5 (CI run on b4840e5), while the nominal circuit reads 0.287 there. At 3.4 % a code, slow_cold's best code still leaves 0.29 degree rms, and mismatch adds up to about 0.24 degree rms on top. A finer step near slow_cold, or a trim for each channel, would take the nominal residual down. The trim on each sample alone is not what the part does, because the four channels share one code. The row stands in signoff/pending.
