@@ -106,7 +106,9 @@ def write_note(path: Path, png: Path, generator: str, command: str, steered, off
         f"With cells off the phase moves by {phase_move:.2f} degrees from code 8 to code 1 and the common mode "
         f"by {level_move:.1f} mV, because the summing nodes lose quads and the load runs at less current. "
         "Steered, the phase moves by "
-        + (f"at most {steered_move:.3f} degrees." if steered_move >= 1e-3 else "less than 0.001 degrees."),
+        + (f"at most {steered_move:.3f} degrees" if steered_move >= 1e-3 else "less than 0.001 degrees")
+        + ". The model's gain is taken at the input pins, so it leaves out the loading of the 1 kOhm source "
+        "on the inputs, which grows with the code.",
     ]
 
     lines += [

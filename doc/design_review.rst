@@ -4,8 +4,8 @@ Design review
 The plan of the channel was reviewed before any design work, and again after the first
 transistor-level cut was simulated. R22 and R23 came from the operating-point table of the
 first cut. B1 to B7 came from a review of the built channel, once the drawn core met every
-binding row. Each failing case that held for the plan is kept
-below with the run that would show it again.
+binding row, and B8 from a later reading of the benches against the Ports table. Each failing
+case that held for the plan is kept below with the run that would show it again.
 
 Plan review
 -----------
@@ -266,6 +266,12 @@ Review of the built channel
      - ``codes`` at every corner prints bandwidth_mhz at every code; rows
        gain_step_error_mismatch, phase_spread_mismatch,
        input_offset_extremes and gain_mismatch_extremes
+   * - B8
+     - Gain, phase and bandwidth were taken at the input pins, which leaves
+       out the source's code-dependent loading, unstated in the documents.
+     - datasheet unclear
+     - datasheet, README and beamforming note name the pins
+     - none: no bench takes the gain from the source
 
 Four-channel slice plan
 -----------------------

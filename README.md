@@ -87,7 +87,7 @@ Every missed row stands in signoff/pending with its figure and reason. slice_noi
 
 ## Results
 
-Every figure below is from `bash .ci/run` on a clean clone of commit b976bc0 with HOME unset, the run that CI makes (559 s on 8 cores, all four configurations SIGNOFF PASS). The CI run on commit 51c324e, which adds the slice, gave the same figure for every row of the channel's four configurations. The drawn core, load and buffer are simulated from their extractions (Magic's netlists with their fingers merged, see Drawn blocks), and the bias and drivers from their schematics with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves and the figures that are not rows.
+Every figure below is from `bash .ci/run` on a clean clone of commit b976bc0 with HOME unset, the run that CI makes (559 s on 8 cores, all four configurations SIGNOFF PASS). The CI run on commit 51c324e, which adds the slice, gave the same figure for every row of the channel's four configurations. The drawn core, load and buffer are simulated from their extractions (Magic's netlists with their fingers merged, see Drawn blocks), and the bias and drivers from their schematics with estimated wire loads. signoff's own report calls such a row "met on the schematic", because not every block of its netlist is extracted. Mismatch rows use 30 fixed-seed samples. Gain, phase and bandwidth are taken between the input pins (inp - inn) and the outputs, with the 1 kOhm differential source in place. The capacitance that the half-pairs' gates present at the inputs grows with the code, so taken from the source the phase across codes and the gain step error are larger than the figures below. `doc/electrical_table.md` lists every row of the same run, and `doc/datasheet.md` gives the curves and the figures that are not rows.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -156,7 +156,7 @@ The behavioural model (`python/reechogain/model.py`) builds the gain law from bl
 
 `tests/test_gradient.py` applies a linear gradient of 0.1 % of Gm per cell pitch to the centroids that the layout script wrote. The code-1 step error is +0.004 dB for the drawn arrangement and -0.28 dB with the A halves on one side of the array and the B halves on the other.
 
-`make beamform` runs a 32-channel delay-and-sum on the model through a full ramp over an echo, against the same blocks with cells turned off instead of crossed, and records the result in `doc/beamforming.md`. On the model of the extracted core, load and buffer at tt (`make beamform` on the circuits of b976bc0), steered, the main lobe moves by at most 0.016 dB and 0.001 degrees at a code change. With cells off the phase moves 6.5 degrees from code 8 to code 1, and the main lobe is up to 1.5 dB and 5.9 degrees off at the first change.
+`make beamform` runs a 32-channel delay-and-sum on the model through a full ramp over an echo, against the same blocks with cells turned off instead of crossed, and records the result in `doc/beamforming.md`. On the model of the extracted core, load and buffer at tt (`make beamform` on the circuits of b976bc0), steered, the main lobe moves by at most 0.016 dB and 0.001 degrees at a code change. The model's gain is taken at the input pins, so these figures leave out the source's loading, which changes with the code. With cells off the phase moves 6.5 degrees from code 8 to code 1, and the main lobe is up to 1.5 dB and 5.9 degrees off at the first change.
 
 ## Sequencer
 

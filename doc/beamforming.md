@@ -27,7 +27,7 @@ From the model at tt, before mismatch. The common mode is that of the summing no
 | 7 | 16.687 | -18.50 | 16.911 | -17.72 | 803.5 |
 | 8 | 17.847 | -18.50 | 17.847 | -18.50 | 803.3 |
 
-With cells off the phase moves by 6.52 degrees from code 8 to code 1 and the common mode by 2.1 mV, because the summing nodes lose quads and the load runs at less current. Steered, the phase moves by less than 0.001 degrees.
+With cells off the phase moves by 6.52 degrees from code 8 to code 1 and the common mode by 2.1 mV, because the summing nodes lose quads and the load runs at less current. Steered, the phase moves by less than 0.001 degrees. The model's gain is taken at the input pins, so it leaves out the loading of the 1 kOhm source on the inputs, which grows with the code.
 
 ## Main lobe at each code change
 

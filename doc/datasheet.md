@@ -58,7 +58,7 @@ After start the code walks from its present value to start_code one cell per clo
 
 ## Electrical characteristics
 
-The figures below come from one whole run of `signoff run signoff/reechogain.toml`, made by `bash .ci/run` on a clean clone of commit b976bc0, the run that CI makes. They are worst over tt, slow_cold and fast_hot unless a corner is named. The drawn core, load and buffer are simulated from their extractions, and the bias and drivers from their schematics with estimated wire loads ("extracted" below).
+The figures below come from one whole run of `signoff run signoff/reechogain.toml`, made by `bash .ci/run` on a clean clone of commit b976bc0, the run that CI makes. They are worst over tt, slow_cold and fast_hot unless a corner is named. The drawn core, load and buffer are simulated from their extractions, and the bias and drivers from their schematics with estimated wire loads ("extracted" below). Gain, phase and bandwidth are taken between the input pins (inp - inn) and the outputs, with the 1 kOhm differential source in place. The capacitance that the half-pairs' gates present at the inputs grows with the code, so taken from the source, through its 500 Ohm halves, the phase across codes and the gain step error are larger than the figures below.
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The figures below come from one whole run of `signoff run signoff/reechogain.tom
 | power, all supplies, clock running | at most 1.7 mW | 1.420 mW | tt | extracted |
 | channel gain error through the ramp | at most 0.5 dB | 0.213 dB | tt | extracted, transient |
 | channel vector error through the ramp | at most 3 % | 0.53 % | slow_cold | extracted, transient |
-| code-step settling to 0.1 % | at most 300 ns | 47.4 ns | fast_hot | extracted, transient |
+| code-step settling to 0.1 %, step 10 ns after a zero crossing | at most 300 ns | 47.4 ns | fast_hot | extracted, transient |
 | CMFB phase margin | 60 to 180 deg | 78.6 deg | fast_hot | extracted |
 | start-up from 0 V | at most 5 us | 4.45 us | slow_cold | extracted |
 | model against the channel's gain | at most 0.2 dB | 0.044 dB | slow_cold | model |
@@ -121,7 +121,7 @@ The -3 dB bandwidth is taken against the gain at 50 kHz from the codes bench's A
 | slow_cold | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz | 18.95 MHz |
 | fast_hot | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz | 21.56 MHz |
 
-The summing nodes carry the same devices at every code, so the bandwidth moves by less than 0.01 MHz from code to code.
+The summing nodes carry the same devices at every code, so the bandwidth taken between the input pins moves by less than 0.01 MHz from code to code. Taken from the source it moves more, because the input capacitance grows with the code (Electrical characteristics).
 
 ## Code changes
 
@@ -138,9 +138,13 @@ The steps bench drives the 0.4 Vpp full-scale tone (25 mV differential peak at 5
 
 The glitch is about the same at both steps, although the output is four times larger at the second, so it comes from the switching cell's own charge and not from the signal.
 
+These settling figures hold for a step 10 ns after a zero crossing of the source. In a ramp the step falls at whatever phase of the tone the clock gives, and a step at another phase, where the output is away from zero, settles later. The steps bench does not run such a step.
+
 ## Vector error through the ramp
 
 The channel_codes row compares every dwell of the channel ramp with N/8 of the top-code dwell. It reads 0.29 to 0.53 % at the corners, although AC at the static codes meets 20log10(N/8) within 0.0004 dB. We split it with the steps bench above and the channel bench.
+
+The channel bench fits its dwells, and the steps bench its static tones, against the voltage between the input pins (inp - inn), not the source, so the source's loading, which changes with the code (Electrical characteristics), is outside every figure of this section.
 
 The channel bench's post script also fits a linear reference on the record's own time grid. That reference takes the record's input through a gain equal to the code and one pole that gives the top dwell's phase, so it has the same dwells and edges and no compression.
 
@@ -159,7 +163,7 @@ The static tones alone reproduce channel_codes within 0.002 points at every corn
 - The nominal circuit has no offset step, and the fit takes out a constant offset, so a mismatch step of about 1 mV does not enter.
 - The driver dip falls inside the glitch, which has settled before the fit window opens.
 
-channel_codes is therefore the channel's large-signal compression at full scale, not a settling or measurement error.
+channel_codes, taken against the input pins, is therefore the channel's large-signal compression at full scale, not a settling or measurement error.
 
 ## Overload recovery
 
